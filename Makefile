@@ -1,0 +1,41 @@
+# Seacap build
+
+PYTHON ?= python3
+YOSYS ?= yosys
+CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+export TMPDIR = /tmp
+
+.PHONY: all gmid seq test curve signoff clean
+
+all: gmid seq
+
+# gm/ID tables at the three corners
+gmid: build/gmid/gmid_tt.csv
+
+build/gmid/gmid_tt.csv: seacap/gmid.py seacap/ngspice.py
+	$(PYTHON) -m seacap.gmid --out build/gmid
+
+# sequencer: RTL to the kit's cells, then to a SPICE netlist of their transistor subcircuits
+seq: build/seq/seacap_seq.sp
+
+build/seq/seacap_seq.json: rtl/seacap_seq.sv rtl/synth_seq.tcl
+	mkdir -p build/seq
+	$(YOSYS) -q -l build/seq/synth.log -c rtl/synth_seq.tcl
+
+build/seq/seacap_seq.sp: build/seq/seacap_seq.json seacap/spice_from_yosys.py
+	$(PYTHON) -m seacap.spice_from_yosys $< --cells $(CELLS) --top seacap_seq -o $@
+
+# tests of the product code
+test:
+	$(PYTHON) -m pytest -v tests
+
+# transfer curve of the whole circuit at tt
+curve: seq
+	$(PYTHON) -m seacap.curve --corner tt
+
+# the project's sign-off
+signoff: all
+	signoff run signoff/seacap.toml
+
+clean:
+	rm -rf build

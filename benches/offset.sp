@@ -1,0 +1,26 @@
+* Seacap offset bench: held output minus VCM at dC = 0, trim code 0
+.include ../circuits/seacap_top.sp
+.include macro_fixture.sp
+.param tpd=1u
+
+VDC dcff 0 0
+VTRIMSIGN trim_sign 0 0
+VTRIM6 trim6 0 0
+VTRIM5 trim5 0 0
+VTRIM4 trim4 0 0
+VTRIM3 trim3 0 0
+VTRIM2 trim2 0 0
+VTRIM1 trim1 0 0
+VTRIM0 trim0 0 0
+
+.control
+set num_threads=1
+save v(out) v(vcm)
+tran 20n 67.2u
+* read 20 ns before CLK falls in period 8
+meas tran held find v(out) at=66.8863u
+meas tran reference find v(vcm) at=66.8863u
+let output_mv = 1000 * (held - reference)
+echo "output_mv = $&output_mv"
+.endc
+.end

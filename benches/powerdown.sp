@@ -1,0 +1,28 @@
+* Seacap power-down bench: mean VDD current with PD high and CLK running
+.include ../circuits/seacap_top.sp
+.include macro_fixture.sp
+
+* power-down is never released
+.param tpd=1
+
+VDC dcff 0 0
+VTRIMSIGN trim_sign 0 0
+VTRIM6 trim6 0 0
+VTRIM5 trim5 0 0
+VTRIM4 trim4 0 0
+VTRIM3 trim3 0 0
+VTRIM2 trim2 0 0
+VTRIM1 trim1 0 0
+VTRIM0 trim0 0 0
+
+.control
+set num_threads=1
+save i(vdd)
+tran 20n 32u
+
+* average over periods 2 and 3
+meas tran supply avg i(vdd) from=16.125u to=31.75u
+let current_na = -1e9 * supply
+echo "current_na = $&current_na"
+.endc
+.end

@@ -1,0 +1,22 @@
+* Seacap wake-up bench: power-down release to a settled held output at dC = +350 fF
+.include ../circuits/seacap_top.sp
+.include macro_fixture.sp
+.param tpd=1u
+
+VDC dcff 0 350
+VTRIMSIGN trim_sign 0 0
+VTRIM6 trim6 0 0
+VTRIM5 trim5 0 0
+VTRIM4 trim4 0 0
+VTRIM3 trim3 0 0
+VTRIM2 trim2 0 0
+VTRIM1 trim1 0 0
+VTRIM0 trim0 0 0
+
+.control
+set num_threads=1
+save v(clk) v(out) v(pd)
+tran 20n 121.8u
+wrdata wakeup.txt v(clk) v(out) v(pd)
+.endc
+.end

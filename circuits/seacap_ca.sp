@@ -1,0 +1,77 @@
+* Seacap charge amplifier
+
+* two-stage Miller OTA
+.subckt seacap_ca_ota VDD VSS INP INN OUT IBIAS PD PDB
+
+* bias mirror
+XM8 IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; gm/ID 10, L 8u, 0.5 uA from the bias block
+XM5 TAIL IBIAS VSS VSS sg13_lv_nmos w=3u l=8u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u ; gm/ID 10, L 8u, 2 uA tail
+XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=14.25u l=8u ng=19 as=2.82p ad=2.82p ps=22.52u pd=22.52u ; gm/ID 10, L 8u, 9.8 uA sink
+
+* input pair and cascodes
+* The cascode gates sit on the load diode, so no extra bias branch is needed. This leaves
+* the input pair only about 0.1 V of VDS at ss_cold, so keep the load PMOS wide.
+XM1 X1 INN TAIL VSS sg13_lv_nmos w=5u l=1.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; gm/ID 25, L 1.5u, 1 uA of the tail
+XM2 X2 INP TAIL VSS sg13_lv_nmos w=5u l=1.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; gm/ID 25, L 1.5u, 1 uA of the tail
+XM1C D D X1 VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; gm/ID 26, L 2u, 1 uA of the tail
+XM2C V1 D X2 VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; gm/ID 26, L 2u, 1 uA of the tail
+
+* mirror load
+XM3 D D VDD VDD sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; gm/ID 19, L 3u, 1 uA of the tail
+XM4 V1 D VDD VDD sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; gm/ID 19, L 3u, 1 uA of the tail
+
+* output stage and compensation
+XM6 OUT V1 VDD VDD sg13_lv_pmos w=70u l=1u ng=10 as=15.4p ad=13.3p ps=88.4u pd=73.8u ; gm/ID 22, L 1u, 9.8 uA of the sink
+XRZ V1 NZ VSS rppd w=0.5u l=90u b=0 ; 46 kOhm at tt, zero near the PH1 crossover
+XCC NZ OUT cap_cmim w=32.7u l=32.7u ; 1.6 pF, GBW 2.4 MHz at tt
+
+* power-down clamps
+XMPB IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
+XMPD D PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
+XMPV V1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
+.ends seacap_ca_ota
+
+* reset switch S1 with its half-size dummy
+.subckt seacap_ca_s1 OUTCA CTR PH1E PH1EB VDD VSS
+XMN OUTCA PH1E CTR VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 3.7 kOhm with XMP at ss_cold, 0.55 V
+XMP OUTCA PH1EB CTR VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 3.7 kOhm with XMN at ss_cold, 0.55 V
+XMND CTR PH1EB CTR VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy, half of XMN
+XMPD CTR PH1E CTR VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dummy, half of XMP
+.ends seacap_ca_s1
+
+* CF reset switch S2
+.subckt seacap_ca_s2 F VCM PH1 PH1B VDD VSS
+XMN F PH1 VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 14 kOhm with XMP at ss_cold, 0.55 V
+XMP F PH1B VCM VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 14 kOhm with XMN at ss_cold, 0.55 V
+.ends seacap_ca_s2
+
+* CF transfer switch S3
+.subckt seacap_ca_s3 F OUTCA PH2 PH2B VDD VSS
+XMN F PH2 OUTCA VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 15 kOhm with XMP at ss_cold, 0.27 to 0.83 V
+XMP F PH2B OUTCA VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 15 kOhm with XMN at ss_cold, 0.27 to 0.83 V
+.ends seacap_ca_s3
+
+* sensor plate drivers
+.subckt seacap_ca_plates TOP BOT VP VN PH1 PH1B PH2 PH2B VDD VSS
+XMTP TOP PH1B VP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.5 kOhm at ss_cold, L 0.13u, 3.95 pF plate
+XMTN TOP PH2 VN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.2 kOhm at ss_cold, L 0.13u, 3.95 pF plate
+XMBN BOT PH1 VN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.2 kOhm at ss_cold, L 0.13u, 3.95 pF plate
+XMBP BOT PH2B VP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.5 kOhm at ss_cold, L 0.13u, 3.95 pF plate
+.ends seacap_ca_plates
+
+* feedback capacitor CF, four units
+.subckt seacap_ca_cf CTR F
+XC1 CTR F cap_cmim w=14.48u l=14.48u ; 317 fF
+XC2 CTR F cap_cmim w=14.48u l=14.48u ; 317 fF
+XC3 CTR F cap_cmim w=14.48u l=14.48u ; 317 fF
+XC4 CTR F cap_cmim w=14.48u l=14.48u ; 317 fF
+.ends seacap_ca_cf
+
+.subckt seacap_ca VDD VSS VP VN VCM CTR TOP BOT OUTCA IBIAS PD PDB PH1 PH1B PH1E PH1EB PH2 PH2B
+XOTA VDD VSS VCM CTR OUTCA IBIAS PD PDB seacap_ca_ota
+XS1 OUTCA CTR PH1E PH1EB VDD VSS seacap_ca_s1
+XS2 F VCM PH1 PH1B VDD VSS seacap_ca_s2
+XS3 F OUTCA PH2 PH2B VDD VSS seacap_ca_s3
+XCF CTR F seacap_ca_cf
+XPL TOP BOT VP VN PH1 PH1B PH2 PH2B VDD VSS seacap_ca_plates
+.ends seacap_ca

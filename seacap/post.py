@@ -1,0 +1,129 @@
+"""Figures of the whole-circuit benches from their waveforms"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import measure, ngspice
+
+# read the held output this long before CLK falls
+READ_BEFORE_S = 20e-9
+
+# full scale of dC in fF
+FULL_SCALE_FF = 350.0
+
+# band of the wake-up time in V
+WAKEUP_BAND_V = 2e-3
+
+COLUMNS = {
+    "transfer": ["clk", "out", "dcff"],
+    "wakeup": ["clk", "out", "pd"],
+    "trim": ["clk", "out", "dcff", "trim_sign", *(f"trim{bit}" for bit in range(7))],
+}
+
+
+def reads(time, vectors):
+    """Read moments, held output, and the moment inside the PH2 that made each sample."""
+    clock = vectors["clk"]
+    threshold = (clock.max() + clock.min()) / 2
+    moments, held = measure.held_samples(time, clock, vectors["out"], threshold, READ_BEFORE_S)
+    edges = measure.crossings(time, clock, threshold, -1)
+    if edges.size < 2:
+        raise measure.MeasurementError("the clock needs two falling edges to give its period")
+    period = float(np.median(np.diff(edges)))
+
+    # the sample read at the end of PH1 was taken in the middle of the PH2 before it
+    taken = moments - 0.75 * period
+    keep = taken >= time[0]
+    return moments[keep], held[keep], taken[keep]
+
+
+def transfer_levels(time, vectors):
+    """dC of each level in fF and the last held output read at that level in V."""
+    _, held, taken = reads(time, vectors)
+    imbalance = np.round(measure.value_at(time, vectors["dcff"], taken), 3)
+    levels = measure.last_of_each_level(imbalance, held)
+    if len(levels) < 3:
+        raise measure.MeasurementError(f"the transfer needs three or more dC levels, found {len(levels)}")
+    return np.array([level for level, _ in levels]), np.array([value for _, value in levels])
+
+
+def transfer(time, vectors):
+    x, y = transfer_levels(time, vectors)
+    slope, _ = measure.fit_line(x, y)
+    print(f"transfer: {len(x)} levels from {x.min():g} to {x.max():g} fF", flush=True)
+    return {"sensitivity_mv_per_ff": slope * 1e3, "nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF)}
+
+
+def wakeup(time, vectors):
+    pd = vectors["pd"]
+    releases = measure.crossings(time, pd, (pd.max() + pd.min()) / 2, -1)
+    if releases.size != 1:
+        raise measure.MeasurementError(f"the wake-up needs exactly one power-down release, found {releases.size}")
+    moments, held, _ = reads(time, vectors)
+    after = moments > releases[0]
+    settled = measure.settling_time(moments[after], held[after], WAKEUP_BAND_V)
+    print(f"wakeup: {after.sum()} reads after release, settled at {held[-1]:.4f} V", flush=True)
+    return {"time_us": (settled - releases[0]) * 1e6}
+
+
+def trim_code(sign, bits):
+    """Signed trim code from the sign and the magnitude bits, LSB first."""
+    magnitude = sum(int(bit) << index for index, bit in enumerate(bits))
+    return -magnitude if sign else magnitude
+
+
+def trim(time, vectors, vdd):
+    moments, held, taken = reads(time, vectors)
+    imbalance = np.round(measure.value_at(time, vectors["dcff"], taken), 3)
+    logic = {name: measure.value_at(time, vectors[name], taken) > vdd / 2 for name in COLUMNS["trim"][3:]}
+    codes = [trim_code(logic["trim_sign"][index], [logic[f"trim{bit}"][index] for bit in range(7)]) for index in range(len(taken))]
+    levels = dict(measure.last_of_each_level(list(zip(imbalance, codes)), held))
+
+    # sensitivity from the dC levels at code 0
+    untrimmed = sorted((key[0], value) for key, value in levels.items() if key[1] == 0)
+    if len(untrimmed) < 2 or (0.0, 0) not in levels:
+        raise measure.MeasurementError("the trim bench needs dC = 0 and another dC at code 0")
+    slope, _ = measure.fit_line([x for x, _ in untrimmed], [y for _, y in untrimmed])
+
+    # cancelled imbalance of each code, signed like dC
+    def cancelled(code):
+        if (0.0, code) not in levels:
+            raise measure.MeasurementError(f"the trim bench has no level with code {code} at dC = 0")
+        return (levels[(0.0, code)] - levels[(0.0, 0)]) / slope
+
+    print(f"trim: sensitivity {slope * 1e3:.4f} mV/fF from {len(untrimmed)} levels at code 0", flush=True)
+    return {"lsb_ff": cancelled(1), "range_ff": min(cancelled(127), -cancelled(-127))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(COLUMNS))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply (default: $SIGNOFF_VDD)")
+    options = parser.parse_args(argv)
+    if not options.dir:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    path = pathlib.Path(options.dir) / f"{options.bench}.txt"
+    print(f"{options.bench}: reading {path}", flush=True)
+    try:
+        time, vectors = ngspice.read_wrdata(path, COLUMNS[options.bench])
+        if options.bench == "trim":
+            if options.vdd is None:
+                parser.error("give --vdd or set SIGNOFF_VDD")
+            figures = trim(time, vectors, float(options.vdd))
+        else:
+            figures = globals()[options.bench](time, vectors)
+    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        print(f"{options.bench}: failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
