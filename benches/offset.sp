@@ -16,10 +16,10 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 20n 67.2u
-* read 20 ns before CLK falls in period 8
-meas tran held find v(out) at=66.8863u
-meas tran reference find v(vcm) at=66.8863u
+tran 10n 43.6u
+* read 20 ns before CLK falls in period 5, which holds the first conversion after HOLD
+meas tran held find v(out) at=43.4488u
+meas tran reference find v(vcm) at=43.4488u
 let output_mv = 1000 * (held - reference)
 echo "output_mv = $&output_mv"
 .endc

@@ -18,10 +18,10 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 20n 32u
+tran 10n 24u
 
-* average over periods 2 and 3
-meas tran supply avg i(vdd) from=16.125u to=31.75u
+* average over periods 1 and 2
+meas tran supply avg i(vdd) from=8.3125u to=23.9375u
 let current_na = -1e9 * supply
 echo "current_na = $&current_na"
 .endc

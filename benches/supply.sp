@@ -16,10 +16,10 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 20n 86.5u
+tran 10n 55.3u
 
-* average over periods 9 and 10, after READY
-meas tran supply avg i(vdd) from=70.8125u to=86.4375u
+* average over periods 5 and 6, the first conversions after HOLD
+meas tran supply avg i(vdd) from=39.5625u to=55.1875u
 let active_ua = -1e6 * supply
 echo "active_ua = $&active_ua"
 .endc

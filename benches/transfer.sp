@@ -3,10 +3,11 @@
 .include macro_fixture.sp
 .param tpd=1u
 
-* dC levels, each held for two periods, changed 100 ns after CLK rises
-VDC dcff 0 PWL(0 -350 63.1000u -350 63.1500u -262.5 78.7250u -262.5 78.7750u -175 94.3500u -175 94.4000u -87.5
-+ 109.9750u -87.5 110.0250u 0 125.6000u 0 125.6500u 87.5 141.2250u 87.5 141.2750u 175 156.8500u 175 156.9000u 262.5
-+ 172.4750u 262.5 172.5250u 350)
+* dC levels of one conversion each, changed 100 ns after CLK rises
+* The first level also covers the two conversions after HOLD falls.
+VDC dcff 0 PWL(0 -350 47.4750u -350 47.5250u -262.5 55.2875u -262.5 55.3375u -175 63.1000u -175 63.1500u -87.5
++ 70.9125u -87.5 70.9625u 0 78.7250u 0 78.7750u 87.5 86.5375u 87.5 86.5875u 175 94.3500u 175 94.4000u 262.5
++ 102.1625u 262.5 102.2125u 350)
 
 * trim code 0
 VTRIMSIGN trim_sign 0 0
@@ -21,7 +22,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff)
-tran 20n 192.2u
+tran 10n 113.9u
 wrdata transfer.txt v(clk) v(out) v(dcff)
 .endc
 .end

@@ -74,4 +74,9 @@ XS2 F VCM PH1 PH1B VDD VSS seacap_ca_s2
 XS3 F OUTCA PH2 PH2B VDD VSS seacap_ca_s3
 XCF CTR F seacap_ca_cf
 XPL TOP BOT VP VN PH1 PH1B PH2 PH2B VDD VSS seacap_ca_plates
+
+* summing-node keeper
+* Hold CTR at VCM in power-down, because a floating summing node with the trim units on it
+* left the operating point at ss_cold singular. It is off whenever the amplifier runs.
+XKEEP CTR PD VCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u ; L 0.5u, conducts at VCM at ss_cold
 .ends seacap_ca

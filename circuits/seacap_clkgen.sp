@@ -99,6 +99,12 @@ XHEADC HEADGATE VSS cap_cmim w=5u l=5u                                          
 XHEAD VDDL HEADGATE VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ header, L min, 13 nA leak at ff_hot
 XDECAP VDDL VSS cap_cmim w=18u l=18u                                                      $ VDDL decoupling, about 0.5 pF
 
+* VDDL discharge in power-down
+* VDDL must not float while the header is off, because a floating sequencer supply has no
+* defined state (the operating point at ss_cold gave NaN on VDDL). The clamp costs only the
+* header's own off current.
+XDISCHARGE VDDL PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  $ clamp, L min, off when active
+
 * sequencer reset, held for a delay from PD release that outlasts the VDDL ramp
 XRELEASE PDB RELEASE VDD VSS clkgen_delay rl=500u
 XRESET RELEASE RSTSEQ VDD VSS clkgen_inv

@@ -2,7 +2,98 @@ Design notes
 ============
 
 Each entry is a design failure met while the blocks were built, with its cause and the fix that is now in the circuit.
-Figures name the run that made them and whether they come from the schematic, the model or an extracted layout.
+Figures come from the schematic unless an entry says otherwise, and name the deck or bench that made them.
+Hand runs are plain ngspice decks outside the sign-off, run once while the block was designed.
+
+Charge amplifier and S/H OTAs
+-----------------------------
+
+**DC gain near 60 dB with a plain two-stage OTA.**
+The sg13_lv NMOS reaches a gm/gds of only 20 to 55 even at L = 1 to 4 um (gm/ID tables, ``make gmid``).
+The input pair is now cascoded, with the cascode gates on the load diode so that no bias branch is added.
+The input pair keeps about 0.1 V of VDS at ss_cold, so the load PMOS is kept wide.
+
+**73 dB at ff_hot with OUT at 0.27 V.**
+The output sink's gds dominated the second stage.
+The sink now runs at L = 8 um and gm/ID 10, the load at L = 3 um, and the output PMOS at 70 um.
+The gain is at least 81.0 dB over 0.27 to 0.83 V at every corner (hand run of a DC gain deck).
+
+**Active current of 12.27 uA in the charge amplifier against 12 uA.**
+The sink runs at a higher VDS than its mirror diode, so it carried more than its ratio.
+The sink has 19 units in place of 20 (7 in place of 8 in the S/H).
+
+**PH2 settling of 0.18 % at tt against about 0.1 %.**
+The input pair was widened from 3 to 5 um (gm/ID 22 to 25), which raised the GBW from 2.1 to 2.4 MHz.
+The PH1 phase margin at ff_hot fell from 68 to 66 degrees, which still meets the 60 degree row.
+
+**The stability bench read 2 degrees of margin.**
+The two copies of the loop that Middlebrook's method needs shared the 100 ohm reference resistors, so the current injection leaked into the voltage-injection copy.
+Each copy now has its own resistors.
+The PH1 margin then agreed with a break at the OTA input (79.1 degrees from both, hand run).
+
+**No PH2 margin at ss_cold under the sign-off's solver options.**
+The summing node of the PH2 loop has no DC path, and its operating point only converged through ngspice's transient fallback, which left it unsettled.
+A 1 TH inductor in the bench closes the loop at DC only.
+
+Bias
+----
+
+**A single off device in the bias output path in power-down.**
+The OTAs pull their IBIAS diodes to VSS in power-down, so the output PMOS of the bias was the only off device between VDD and VSS.
+Every PMOS source of the bias now has a minimum-length series switch that PD opens.
+
+Clock generator and sequencer supply
+------------------------------------
+
+**ngspice stopped with "timestep too small" whenever the kit's cells switched on VDDL.**
+One sg13g2_dfrbpq_1 on a 2 kohm supply was enough to stop gear integration at reltol = 1e-4 at the first clock edge.
+The n-well of the kit's cells is their supply pin, so the wells move with VDDL.
+Trapezoidal integration, rshunt, gmin and more decoupling did not fix the whole circuit.
+A charge tolerance of 1e-16 (``chgtol``) in the sign-off's solver options made the clock generator with the sequencer on VDDL run through (80 us at tt, hand run).
+At ss_cold the trim bench still stopped 116 ns after PD release, while VDDL ramps.
+Lowering gmin from 1e-12 to 1e-15 S, which at -20 C is still far above the real junction leakage, let the same deck run through 24 us, where a tighter ``abstol`` broke the operating point instead (hand runs of the trim bench at ss_cold).
+The sign-off's solver options are now ``method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15`` for every simulation.
+A print step of 50 ns, or a charge tolerance of 1e-15, stopped the supply bench at tt.
+With a 20 ns step, the transfer and trim benches at ss_cold still stopped at the CLK edge 78.6 us into the run, and 2 of 30 offset samples at tt stopped at a CLK edge too (first whole sign-off run).
+A pad capacitance of 50 fF on CLK made the failing offset sample stop earlier, and a charge tolerance of 1e-17 did not help.
+A 10 ns step carried the failing transfer run at ss_cold and the failing offset sample through, at about 40 % more CPU time (hand runs of the sign-off's decks), so every whole-circuit bench now steps at 10 ns.
+
+**VDDL had no defined level in power-down.**
+With the header off, VDDL was held only by leakage, and the operating point at ss_cold gave NaN on it.
+A minimum-length NMOS now discharges VDDL while PD is high.
+It adds nothing to the header's own off current, which was already budgeted.
+
+**The sequencer reset was first released by a detector on VDDL.**
+The NAND that sensed VDDL switched on the slowly ramping supply and stopped ngspice in the same way.
+RSTSEQ is now an RC delay of PD release, which outlasts the VDDL ramp by at least 33 ns at every corner (clock generator bench).
+
+Summing node
+------------
+
+**The operating point of every whole-circuit bench failed at ss_cold.**
+In power-down every switch on CTR is open, so the summing node, with the 64 trim units and their 55 mohm series resistors, floated on junction leakage alone, which at -20 C left the matrix singular.
+Removing the trim array from the deck let it converge, which located the cause.
+A weak NMOS keeper (L = 0.5 um) now holds CTR at VCM while PD is high.
+It is off whenever the amplifier runs, and draws nothing from VCM.
+
+Trim array
+----------
+
+**A minimum-length PMOS did not pass VCM at ss_cold.**
+It measured 4 Mohm at 0.55 V, 1.08 V and -20 C.
+The bit-0 switch to VCM is a CMOS pair at L = 0.5 um (1.0 Mohm PMOS and 130 kohm NMOS at ss_cold), enough for a 2 fF plate.
+
+**Trim charge read 3 to 7 % low.**
+The first check integrated the current of the CTR source with ``meas integ``, which samples too coarsely around the edges.
+The check now copies the CTR current into 1 pF with a current-controlled source, and a 10 fF reference capacitor reads exactly 10.000 fF.
+
+Sequencer
+---------
+
+**36 cells for the first RTL.**
+A saturating counter with a magnitude compare took 36 cells.
+The counter now stops when READY rises and compares for equality, and ``opt_merge`` before ``abc`` shares one reset inverter among the flip-flops.
+The netlist has 27 cells, six of them flip-flops.
 
 Bench fixture
 -------------

@@ -29,7 +29,7 @@ def hand_deck(bench, corner, netlists):
     cells = ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     header = [title, *ngspice.model_lines(corner), f".include {cells}", *(f".include {path.resolve()}" for path in netlists),
               f".param vdd={settings['vdd']}", *(f".param {name}={value}" for name, value in PLATES.items()),
-              ".option method=gear reltol=1e-4 chgtol=1e-16"]
+              ".option method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15"]
     return "\n".join(header + body) + "\n"
 
 

@@ -53,6 +53,8 @@ def transfer_levels(time, vectors):
 
 def transfer(time, vectors):
     x, y = transfer_levels(time, vectors)
+    if x.min() > -FULL_SCALE_FF or x.max() < FULL_SCALE_FF:
+        raise measure.MeasurementError(f"the levels span {x.min():g} to {x.max():g} fF, short of full scale (+-{FULL_SCALE_FF:g} fF)")
     slope, _ = measure.fit_line(x, y)
     print(f"transfer: {len(x)} levels from {x.min():g} to {x.max():g} fF", flush=True)
     return {"sensitivity_mv_per_ff": slope * 1e3, "nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF)}

@@ -63,6 +63,14 @@ def test_transfer_reads_the_sample_of_the_phase_before():
     assert held[first_after] == pytest.approx(VCM - 0.71e-3 * 350, abs=1e-6)
 
 
+def test_transfer_cut_short_fails():
+    # a run that stopped after seven of nine levels must not give a slope
+    time, vectors = transfer_record(0.71e-3)
+    keep = time < 150e-6
+    with pytest.raises(measure.MeasurementError):
+        post.transfer(time[keep], {name: values[keep] for name, values in vectors.items()})
+
+
 def test_transfer_needs_three_levels():
     time = np.arange(0, 60e-6, 5e-9)
     vectors = {"clk": clock(time), "out": np.full(time.size, VCM), "dcff": np.zeros(time.size)}
