@@ -88,8 +88,11 @@ XDPH2E EARLY2B PH2E VDD VSS clkgen_inv wn=0.3u wp=0.5u
 XDPH2EB EARLY2 PH2EB VDD VSS clkgen_inv wn=0.3u wp=0.5u
 
 * sequencer clock, held low in power-down
+* The last stage of CLKSEQ and of RSTSEQ runs on VDDL, so no input of the sequencer rises
+* above its own supply. Driven from VDD while VDDL moved, the kit's cells stopped ngspice at
+* random clock edges and at reset release.
 XSEQCLK CLK PDB CLKSEQB VDD VSS clkgen_nand2
-XSEQCLKI CLKSEQB CLKSEQ VDD VSS clkgen_inv wn=0.3u wp=0.5u
+XSEQCLKI CLKSEQB CLKSEQ VDDL VSS clkgen_inv wn=0.3u wp=0.5u
 
 * sequencer supply header
 * The header gate follows PD through an RC, so VDDL and its decoupling charge over tens
@@ -107,7 +110,7 @@ XDISCHARGE VDDL PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1
 
 * sequencer reset, held for a delay from PD release that outlasts the VDDL ramp
 XRELEASE PDB RELEASE VDD VSS clkgen_delay rl=500u
-XRESET RELEASE RSTSEQ VDD VSS clkgen_inv
+XRESET RELEASE RSTSEQ VDDL VSS clkgen_inv
 
 * READY clamp
 XREADY READYSEQ PDB READYB VDD VSS clkgen_nand2

@@ -57,6 +57,10 @@ A print step of 50 ns, or a charge tolerance of 1e-15, stopped the supply bench 
 With a 20 ns step, the transfer and trim benches at ss_cold still stopped at the CLK edge 78.6 us into the run, and 2 of 30 offset samples at tt stopped at a CLK edge too (first whole sign-off run).
 A pad capacitance of 50 fF on CLK made the failing offset sample stop earlier, and a charge tolerance of 1e-17 did not help.
 A 10 ns step carried the failing transfer run at ss_cold and the failing offset sample through, at about 40 % more CPU time (hand runs of the sign-off's decks), so every whole-circuit bench now steps at 10 ns.
+Even at 10 ns, 2 of 30 offset samples at tt stopped at a CLK edge, and the trim bench at ss_cold stopped at the sequencer's reset release (second whole sign-off run, on a clean clone).
+Every failure fell on an edge of CLKSEQ or RSTSEQ, which were driven from VDD into cells whose supply and n-well is VDDL.
+The last stage of both signals now runs on VDDL, so no input of the sequencer rises above its own supply.
+The three failing decks then ran through (hand runs of the sign-off's decks with the new clock generator).
 
 **VDDL had no defined level in power-down.**
 With the header off, VDDL was held only by leakage, and the operating point at ss_cold gave NaN on it.
