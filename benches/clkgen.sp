@@ -168,15 +168,14 @@ let hold_forced = (hold_ph1_min gt vhigh) & (hold_ph1e_min gt vhigh) & (hold_ph2
 let park_window = ((time gt 1u) & (time lt 9.9u)) | (time gt 71u)
 let phases_high = vecmax(park_window * (v(ph1) + v(ph1e) + v(ph2) + v(ph2e) + v(clkseq) + v(ready) + v(pdb)))
 let inverses_low = vecmax(park_window * (4 * v(vdd) - v(ph1b) - v(ph1eb) - v(ph2b) - v(ph2eb)))
-let reset_low = vecmax(park_window * (v(vdd) - v(rstseq)))
+* RSTSEQ runs on VDDL, so it is asserted when it sits at VDDL
+let reset_low = vecmax(park_window * abs(v(vddl) - v(rstseq)))
 let pd_parked = (phases_high lt 0.1) & (inverses_low lt 0.1) & (reset_low lt 0.1)
 
 * measure the sequencer reset release against VDDL
+* VDDL is discharged in power-down, so it rises once after the release at 10 us
 let vddl_target = vsupply - 0.02
-* VDDL can stay up through power-down when the leakage is low, as at ss_cold
-let vddl_low = (v(vddl) lt vddl_target) & (time lt 30u)
-let last_low = vecmax(time * vddl_low)
-let vddl_up_at = last_low + 10u * (last_low lt 10u)
+meas tran vddl_up_at when v(vddl)=$&vddl_target td=10u rise=1
 meas tran reset_off_at when v(rstseq)=$&v50 td=10u fall=1
 let reset_margin_ns = 1e9 * (reset_off_at - vddl_up_at)
 let reset_release_ns = 1e9 * (reset_off_at - 10u)

@@ -100,7 +100,7 @@ XSEQCLKI CLKSEQB CLKSEQ VDDL VSS clkgen_inv wn=0.3u wp=0.5u
 XHEADR PD HEADGATE VSS rhigh w=0.5u l=250u b=0                                            $ soft start, about 0.7 MOhm
 XHEADC HEADGATE VSS cap_cmim w=5u l=5u                                                    $ soft start, about 40 fF
 XHEAD VDDL HEADGATE VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ header, L min, 13 nA leak at ff_hot
-XDECAP VDDL VSS cap_cmim w=18u l=18u                                                      $ VDDL decoupling, about 0.5 pF
+XDECAP VDDL VSS cap_cmim w=26u l=26u                                                      $ VDDL decoupling, about 1 pF, CLKSEQ and RSTSEQ load
 
 * VDDL discharge in power-down
 * VDDL must not float while the header is off, because a floating sequencer supply has no

@@ -62,6 +62,12 @@ Every failure fell on an edge of CLKSEQ or RSTSEQ, which were driven from VDD in
 The last stage of both signals now runs on VDDL, so no input of the sequencer rises above its own supply.
 The three failing decks then ran through (hand runs of the sign-off's decks with the new clock generator).
 
+**VDDL dipped by more than 20 mV at clock edges.**
+With the CLKSEQ driver on VDDL, the sequencer clock's load is charged from VDDL, and the 0.5 pF decoupling let VDDL dip by more than 20 mV at ff_hot.
+The clock generator bench also read this dip as a late VDDL ramp, because it took the last moment VDDL sat below its target.
+The decoupling is now about 1 pF, and the bench takes the first rise of VDDL after PD release.
+The deepest dip is then 19 mV at ff_hot, and RSTSEQ is released 25 to 33 ns after VDDL is up (clock generator bench at tt, ss_cold and ff_hot).
+
 **VDDL had no defined level in power-down.**
 With the header off, VDDL was held only by leakage, and the operating point at ss_cold gave NaN on it.
 A minimum-length NMOS now discharges VDDL while PD is high.
