@@ -18,7 +18,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 10n 24u
+tran 10n 24u 0 5n
 
 * average over periods 1 and 2
 meas tran supply avg i(vdd) from=8.3125u to=23.9375u

@@ -16,7 +16,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 10n 55.3u
+tran 10n 55.3u 0 5n
 
 * average over periods 5 and 6, the first conversions after HOLD
 meas tran supply avg i(vdd) from=39.5625u to=55.1875u

@@ -22,7 +22,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff)
-tran 10n 113.9u
+tran 10n 113.9u 0 5n
 wrdata transfer.txt v(clk) v(out) v(dcff)
 .endc
 .end

@@ -21,7 +21,7 @@ VTRIMSIGN trim_sign 0 PWL(0 0 70.9125u 0 70.9625u {vdd})
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10n 82.7u
+tran 10n 82.7u 0 5n
 wrdata trim.txt v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end

@@ -16,7 +16,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(pd)
-tran 10n 74.9u
+tran 10n 74.9u 0 5n
 wrdata wakeup.txt v(clk) v(out) v(pd)
 .endc
 .end

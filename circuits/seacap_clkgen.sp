@@ -65,13 +65,13 @@ XGAP2 SET2 GAP2 VDD VSS clkgen_delay rl=250u
 XLEAD1 GAP1 LEAD1 VDD VSS clkgen_delay rl=130u
 XLEAD2 GAP2 LEAD2 VDD VSS clkgen_delay rl=130u
 
-* main phases rise on the gap delay and fall on the lead delay
+* main phases rise on GAP and fall on LEAD
 XMAIN1 GAP1 LEAD1 MAIN1B VDD VSS clkgen_nor2
 XMAIN2 GAP2 LEAD2 MAIN2B VDD VSS clkgen_nor2
 XMAIN1I MAIN1B MAIN1 VDD VSS clkgen_inv
 XMAIN2I MAIN2B MAIN2 VDD VSS clkgen_inv
 
-* early phases rise on the lead delay and fall on the gap delay
+* early phases rise on LEAD and fall on GAP
 XEARLY1 GAP1 LEAD1 EARLY1B VDD VSS clkgen_nand2
 XEARLY2 GAP2 LEAD2 EARLY2B VDD VSS clkgen_nand2
 XEARLY1I EARLY1B EARLY1 VDD VSS clkgen_inv

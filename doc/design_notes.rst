@@ -61,6 +61,9 @@ Even at 10 ns, 2 of 30 offset samples at tt stopped at a CLK edge, and the trim 
 Every failure fell on an edge of CLKSEQ or RSTSEQ, which were driven from VDD into cells whose supply and n-well is VDDL.
 The last stage of both signals now runs on VDDL, so no input of the sequencer rises above its own supply.
 The three failing decks then ran through (hand runs of the sign-off's decks with the new clock generator).
+After that change, the transfer bench at ff_hot still stopped at the tenth CLK edge (78.6 us) in every repeat, and stopped 10 ns later when CLK was moved 10 ns later, so the failure follows the circuit state and not a rounding of the breakpoints.
+A minimum breakpoint spacing (``minbreak``) did not help, and a PWL clock stopped at its first repeated edge.
+A largest internal step of 5 ns, with the print step left at 10 ns, ran the same deck through at the same CPU time, so every whole-circuit bench now runs ``tran 10n T 0 5n`` (hand runs of the sign-off's deck at ff_hot).
 
 **VDDL dipped by more than 20 mV at clock edges.**
 With the CLKSEQ driver on VDDL, the sequencer clock's load is charged from VDDL, and the 0.5 pF decoupling let VDDL dip by more than 20 mV at ff_hot.

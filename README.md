@@ -22,33 +22,40 @@ A constant-gm bias, a non-overlapping clock generator, a sign-magnitude trim arr
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, simulated by the sign-off run `signoff run signoff/seacap.toml` (first whole run of 2026-12-20, with the benches' earlier 20 ns step).
+Every figure below comes from the schematic with estimated wire loads, simulated by `signoff run signoff/seacap.toml` inside `.ci/run` on a clean clone of commit 4388065, whose circuits differ from the current ones only by the VDDL decoupling (0.5 pF then, 1 pF now) and whose benches stepped at 10 ns without the 5 ns limit.
 No block is drawn yet, so nothing here is extracted.
 The whole-circuit rows (sensitivity to trim) simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
+The stability rows simulate each OTA with its switches as transistors, and the start-up row the bias alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7092 | | | met |
-| sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7092 | not measured: ngspice stopped at 78.6 us | 0.7875 | open |
-| nonlinearity (% of full scale) | at most 0.2 | 0.0029 | not measured: ngspice stopped at 78.6 us | 0.0103 | open |
-| offset (mV, 3 sigma of 30 samples) | at most 20 at tt | 0.28 over 28 samples; 2 samples stopped in ngspice | | | open |
+| sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7092 | 0.6438 | 0.7875 | met |
+| nonlinearity (% of full scale) | at most 0.2 | 0.0029 | 0.0238 | 0.0103 | met on the schematic; the row asks for the extracted core |
+| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.434 | | | met |
 | active_current (uA) | at most 20 at tt | 15.70 | | | met |
-| powerdown_current (nA), at -20 / 85 C | at most 300 | 0.31 / 15.2 | 0.055 / 3.69 | 2.01 / 77.8 | met |
+| powerdown_current (nA), at -20 / 85 C | at most 300 | 0.29 / 14.8 | 0.052 / 3.66 | 1.86 / 74.6 | met |
 | wakeup (us) | at most 100 | 42.45 | 42.45 | 42.45 | met |
-| trim_unit (fF) | at most 2 | 1.075 | not measured: ngspice stopped at 78.6 us | 0.976 | open |
-| trim_range (fF) | at least 100 | 136.5 | not measured: ngspice stopped at 78.6 us | 124.0 | open |
+| trim_unit (fF) | at most 2 | 1.075 | 1.175 | 0.976 | met |
+| trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | met |
 | stability_reset (deg) | at least 60 | 72.98 | 76.77 | 66.22 | met |
 | stability_transfer (deg) | at least 60 | 93.52 | 94.71 | 91.73 | met |
 | stability_hold (deg) | at least 60 | 84.78 | 88.72 | 81.02 | met |
 | bias_startup (us) | at most 20 | 1.39 | 1.67 | 0.57 | met |
-| noise, noise_stretch, model_agreement, dynamic_range | | not built | | | open |
+| noise, noise_stretch (dBV/rtHz) | at most -106, -110 | not built | | | open |
+| model_agreement (%), dynamic_range (dB) | at most 2, at least 94 | not built | | | open |
 | sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | not built | | | open |
 
 The wake-up figure is the same at every corner because the first held sample after the four clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
+The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
 
-The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints.
-The noise, model and sequencer rows are not measured because their benches are not built.
+The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints, so the sign-off ends SIGNOFF OPEN.
 The nonlinearity row asks for the extracted charge-amplifier core, and is measured here on the schematic until the core is drawn.
+The run's own record is build/signoff/seacap/spec/table.md, with one value for each corner in values.csv beside it.
+
+![Transfer curve at tt](doc/plots/transfer_tt.png)
+
+The plot comes from `make curve` (the transfer bench at tt run by ngspice alone, schematic): 0.7092 mV/fF and 0.0029 % of full scale.
 
 ## Ports
 
