@@ -64,6 +64,9 @@ The three failing decks then ran through (hand runs of the sign-off's decks with
 After that change, the transfer bench at ff_hot still stopped at the tenth CLK edge (78.6 us) in every repeat, and stopped 10 ns later when CLK was moved 10 ns later, so the failure follows the circuit state and not a rounding of the breakpoints.
 A minimum breakpoint spacing (``minbreak``) did not help, and a PWL clock stopped at its first repeated edge.
 A largest internal step of 5 ns, with the print step left at 10 ns, ran the same deck through at the same CPU time, so every whole-circuit bench now runs ``tran 10n T 0 5n`` (hand runs of the sign-off's deck at ff_hot).
+In the clean-clone CI run with that step (commit f8e8133), every transfer run and all 30 offset samples completed, but the wake-up bench at ss_cold stopped 115 ns after PD release, at the sequencer's reset release on the ramping VDDL, as the trim bench had in an earlier run.
+This stop is not mended.
+The whole-circuit rows that run at ss_cold stand in signoff/pending with a tool: reason and the figures of the runs that completed.
 
 **VDDL dipped by more than 20 mV at clock edges.**
 With the CLKSEQ driver on VDDL, the sequencer clock's load is charged from VDDL, and the 0.5 pF decoupling let VDDL dip by more than 20 mV at ff_hot.

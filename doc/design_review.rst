@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
 The table keeps each fault found then (F1 to F7) and each fault that building the circuit found in the plan (F8 to F10), with the fix now in the circuit and the run that covers it.
-Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit 4388065, whose circuits differ from the current ones only by the VDDL decoupling (0.5 pF then, 1 pF now) and whose benches stepped at 10 ns without the 5 ns limit, unless the entry names a hand run.
+Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit f8e8133 (trim and the wake-up figure at ss_cold from the same kind of run on commit 4388065), unless the entry names a hand run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - high
      - Switch conduction at ss_cold: minimum-length NMOS and PMOS thresholds leave both off at VCM on a 1.08 V supply, so the top of the transfer curve is lost.
      - Every switch at VCM or on the signal (S1, S2, S3, the S/H switches, the trim bit-0 switch to VCM) is a CMOS pair at L = 0.5 um, at most 15 kohm over 0.27 to 0.83 V at ss_cold (S/H and S3). The OTA gain is at least 80 dB over 0.27 to 0.83 V at every corner (hand run).
-     - transfer bench at ss_cold over dC = -350 to +350 fF (sensitivity_all_corners, nonlinearity): 0.6438 mV/fF and 0.0238 % of full scale at ss_cold
+     - transfer bench at ss_cold over dC = -350 to +350 fF (sensitivity_all_corners, nonlinearity): 0.6438 mV/fF and 0.0240 % of full scale at ss_cold
    * - F3
      - high
      - Power-down at ff, 1.32 V, 85 C: the kit's flip-flops leak about 22 nA each, so a sequencer on the always-on supply takes the whole 300 nA row (the synthesised sequencer draws 249 nA in reset at ff_hot, hand run).
@@ -38,7 +38,7 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - medium
      - S/H hold transition: stage 1 slews at 0.2 to 0.29 V/us, so a full-scale sample read at mid-PH1 is 3 to 10 mV short.
      - OUT is valid in the last 0.3 us of PH1. Every bench reads the held output 20 ns before CLK falls.
-     - transfer bench at every corner (nonlinearity): 0.0029, 0.0238 and 0.0103 % at tt, ss_cold and ff_hot; wakeup bench: 42.45 us at every corner
+     - transfer bench at every corner (nonlinearity): 0.0030, 0.0240 and 0.0103 % at tt, ss_cold and ff_hot; wakeup bench: 42.45 us at every corner
    * - F6
      - medium
      - Trim bit 0 as two cap_cmim units in series leaves a node that only capacitors touch, so the operating point fails.
@@ -53,7 +53,7 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - high
      - Power-down at ss_cold: every switch on CTR is open, so the summing node with the 64 trim units floats on junction leakage alone, and the operating point of every whole-circuit bench failed (found while building).
      - A weak NMOS keeper (L = 0.5 um) holds CTR at VCM while PD is high. It is off whenever the amplifier runs and draws nothing from VCM.
-     - every whole-circuit bench reaching its operating point at ss_cold: 0.6438 mV/fF and 0.0238 % of full scale at ss_cold
+     - every whole-circuit bench reaching its operating point at ss_cold: 0.6438 mV/fF and 0.0240 % of full scale at ss_cold
    * - F9
      - medium
      - VDDL floats on leakage while the header is off, so the sequencer's supply and state are undefined in power-down (NaN on VDDL in the operating point at ss_cold, found while building).
@@ -63,4 +63,4 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - medium
      - CLKSEQ and RSTSEQ were driven from VDD into the sequencer's cells, whose supply and n-well is VDDL, so their inputs rose above their own supply at every clock edge and while VDDL ramped. ngspice stopped at random clock edges in 2 of 30 offset samples and at the reset release of the trim bench at ss_cold (found while building).
      - The last stage of CLKSEQ and of RSTSEQ runs on VDDL, and VDDL has about 1 pF of decoupling. Every whole-circuit bench prints at 10 ns and steps at most 5 ns.
-     - every whole-circuit run of the sign-off completing at every corner, with all 30 offset samples; clock generator bench (reset released 25 to 33 ns after VDDL is up, deepest VDDL dip 19 mV at ff_hot)
+     - whole-circuit runs of the sign-off: all 30 offset samples and the transfer bench at every corner completed in the run of f8e8133, but the wake-up bench at ss_cold still stopped at the reset release, so the rows that run at ss_cold stand in signoff/pending with a tool: reason; clock generator bench (reset released 25 to 33 ns after VDDL is up, deepest VDDL dip 19 mV at ff_hot)

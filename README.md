@@ -22,7 +22,8 @@ A constant-gm bias, a non-overlapping clock generator, a sign-magnitude trim arr
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, simulated by `signoff run signoff/seacap.toml` inside `.ci/run` on a clean clone of commit 4388065, whose circuits differ from the current ones only by the VDDL decoupling (0.5 pF then, 1 pF now) and whose benches stepped at 10 ns without the 5 ns limit.
+Every figure below comes from the schematic with estimated wire loads, simulated by `signoff run signoff/seacap.toml` inside `.ci/run` on a clean clone of commit f8e8133.
+The trim rows and the wake-up figure at ss_cold come from the same kind of run on commit 4388065, whose circuits differ only by the VDDL decoupling (0.5 pF then, 1 pF now), because in the later run ngspice stopped the wake-up bench at ss_cold and the trim bench had not finished when this was written.
 No block is drawn yet, so nothing here is extracted.
 The whole-circuit rows (sensitivity to trim) simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
 The stability rows simulate each OTA with its switches as transistors, and the start-up row the bias alone.
@@ -31,7 +32,7 @@ The stability rows simulate each OTA with its switches as transistors, and the s
 |---|---|---|---|---|---|
 | sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7092 | | | met |
 | sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7092 | 0.6438 | 0.7875 | met |
-| nonlinearity (% of full scale) | at most 0.2 | 0.0029 | 0.0238 | 0.0103 | met on the schematic; the row asks for the extracted core |
+| nonlinearity (% of full scale) | at most 0.2 | 0.0030 | 0.0240 | 0.0103 | met on the schematic; the row asks for the extracted core |
 | offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.434 | | | met |
 | active_current (uA) | at most 20 at tt | 15.70 | | | met |
 | powerdown_current (nA), at -20 / 85 C | at most 300 | 0.29 / 14.8 | 0.052 / 3.66 | 1.86 / 74.6 | met |
@@ -47,6 +48,9 @@ The stability rows simulate each OTA with its switches as transistors, and the s
 | sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | not built | | | open |
 
 The wake-up figure is the same at every corner because the first held sample after the four clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
+The run on 4388065 ended SIGNOFF FAIL only because the sign-off read the offset figure, far under its limit, as a possible unit slip, and the bench now declares it as printed in mV.
+ngspice with the kit's models can stop a whole-circuit run with 'timestep too small', most often at ss_cold about 115 ns after PD release, while the sequencer's reset is released on the ramping VDDL.
+The rows that run the whole circuit at ss_cold stand in signoff/pending with a 'tool:' reason, so such a stop leaves them open and does not fail CI. They are met wherever the run completed.
 The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
 
 The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints, so the sign-off ends SIGNOFF OPEN.
