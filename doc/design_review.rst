@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
 The table keeps each fault found then (F1 to F7) and each fault that building the circuit found in the plan (F8 to F10), with the fix now in the circuit and the run that covers it.
-Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit f8e8133 (trim and the wake-up figure at ss_cold from the same kind of run on commit 4388065), unless the entry names a hand run.
+Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit f8e8133 (the wake-up figure at ss_cold from the same kind of run on commit 4388065), unless the entry names a hand run.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - medium
      - Trim bit 0 as two cap_cmim units in series leaves a node that only capacitors touch, so the operating point fails.
      - Bit 0 is one unit whose bottom plate swings between VCM and VN. A bit that is off holds its plate on VN.
-     - trim bench (trim_unit, trim_range): LSB 1.075, 1.175 and 0.976 fF and range 136.5, 148.9 and 124.0 fF at tt, ss_cold and ff_hot
+     - trim bench (trim_unit, trim_range): LSB 1.074, 1.174 and 0.976 fF and range 136.5, 148.9 and 124.0 fF at tt, ss_cold and ff_hot
    * - F7
      - medium
      - PH1 reset noise: the OTA's noise frozen on CTR reaches OUT about 7.5 times larger, about 0.5 mV, so the stretch row keeps only about 2 dB.

@@ -23,7 +23,7 @@ A constant-gm bias, a non-overlapping clock generator, a sign-magnitude trim arr
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads, simulated by `signoff run signoff/seacap.toml` inside `.ci/run` on a clean clone of commit f8e8133.
-The trim rows and the wake-up figure at ss_cold come from the same kind of run on commit 4388065, whose circuits differ only by the VDDL decoupling (0.5 pF then, 1 pF now), because in the later run ngspice stopped the wake-up bench at ss_cold and the trim bench had not finished when this was written.
+The wake-up figure at ss_cold comes from the same kind of run on commit 4388065, whose circuits differ only by the VDDL decoupling (0.5 pF then, 1 pF now), because in the later run ngspice stopped the wake-up bench at ss_cold.
 No block is drawn yet, so nothing here is extracted.
 The whole-circuit rows (sensitivity to trim) simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
 The stability rows simulate each OTA with its switches as transistors, and the start-up row the bias alone.
@@ -37,7 +37,7 @@ The stability rows simulate each OTA with its switches as transistors, and the s
 | active_current (uA) | at most 20 at tt | 15.70 | | | met |
 | powerdown_current (nA), at -20 / 85 C | at most 300 | 0.29 / 14.8 | 0.052 / 3.66 | 1.86 / 74.6 | met |
 | wakeup (us) | at most 100 | 42.45 | 42.45 | 42.45 | met |
-| trim_unit (fF) | at most 2 | 1.075 | 1.175 | 0.976 | met |
+| trim_unit (fF) | at most 2 | 1.074 | 1.174 | 0.976 | met |
 | trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | met |
 | stability_reset (deg) | at least 60 | 72.98 | 76.77 | 66.22 | met |
 | stability_transfer (deg) | at least 60 | 93.52 | 94.71 | 91.73 | met |
