@@ -5,9 +5,9 @@ YOSYS ?= yosys
 CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 export TMPDIR = /tmp
 
-.PHONY: all gmid seq test curve signoff clean
+.PHONY: all gmid seq benches test curve signoff clean
 
-all: gmid seq
+all: gmid seq benches
 
 # gm/ID tables at the three corners
 gmid: build/gmid/gmid_tt.csv
@@ -24,6 +24,12 @@ build/seq/seacap_seq.json: rtl/seacap_seq.sv rtl/synth_seq.tcl
 
 build/seq/seacap_seq.sp: build/seq/seacap_seq.json seacap/spice_from_yosys.py
 	$(PYTHON) -m seacap.spice_from_yosys $< --cells $(CELLS) --top seacap_seq -o $@
+
+# generated bench stimulus
+benches: benches/trim_sources.sp
+
+benches/trim_sources.sp: seacap/trimdeck.py
+	$(PYTHON) -m seacap.trimdeck --out $@
 
 # tests of the product code
 test:

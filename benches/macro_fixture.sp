@@ -21,11 +21,7 @@ RCLK clksource clk 1k
 VPD pdsource 0 PWL(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
 RPD pdsource pd 1k
 
-* ready count of 8 clocks
-VCOUNT3 count3 0 {vdd}
-VCOUNT2 count2 0 0
-VCOUNT1 count1 0 0
-VCOUNT0 count0 0 0
+* The bench that includes this fixture drives the ready count on count3 to count0.
 
 * sensor plates and back capacitance
 CTOP top ctr 2.63p

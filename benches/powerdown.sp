@@ -2,6 +2,12 @@
 .include ../circuits/seacap_top.sp
 .include macro_fixture.sp
 
+* ready count of 8 clocks
+VCOUNT3 count3 0 {vdd}
+VCOUNT2 count2 0 0
+VCOUNT1 count1 0 0
+VCOUNT0 count0 0 0
+
 * power-down is never released
 .param tpd=1
 

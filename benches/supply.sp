@@ -3,6 +3,12 @@
 .include macro_fixture.sp
 .param tpd=1u
 
+* ready count of 8 clocks
+VCOUNT3 count3 0 {vdd}
+VCOUNT2 count2 0 0
+VCOUNT1 count1 0 0
+VCOUNT0 count0 0 0
+
 VDC dcff 0 350
 VTRIMSIGN trim_sign 0 0
 VTRIM6 trim6 0 0

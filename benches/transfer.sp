@@ -3,6 +3,12 @@
 .include macro_fixture.sp
 .param tpd=1u
 
+* ready count of 8 clocks
+VCOUNT3 count3 0 {vdd}
+VCOUNT2 count2 0 0
+VCOUNT1 count1 0 0
+VCOUNT0 count0 0 0
+
 * dC levels of one conversion each, changed 100 ns after CLK rises
 * The first level also covers the two conversions after HOLD falls.
 VDC dcff 0 PWL(0 -350 47.4750u -350 47.5250u -262.5 55.2875u -262.5 55.3375u -175 63.1000u -175 63.1500u -87.5

@@ -25,9 +25,11 @@ XCN NG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1
 
 * start-up
 * The pull-up stays on while running and costs 20 to 36 nA, so it is 200 um long.
+* It is one device: the mid node of two long devices in series had no junction to VSS, and
+* the channel charge of their gates pulled it to -17 V at PD release, which stopped ngspice.
+* Its path to VSS through XCX has one off device, of 0.00075 squares.
 * XD sinks a mirrored 0.25 uA and holds X near VSS, which shuts XT1 and XT2.
-XU1 U1 PD VDD VDD sg13_lv_pmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=1u pd=1u       $ weak pull-up, L 100u, 28 nA at tt
-XU2 X PD U1 VDD sg13_lv_pmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=1u pd=1u         $ weak pull-up, L 100u
+XU X PD VDD VDD sg13_lv_pmos w=0.15u l=200u ng=1 as=0.05p ad=0.05p ps=1u pd=1u          $ weak pull-up, L 200u, 28 nA at tt
 XD X NG VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ current detector, gm/ID 22, L 2u
 XCX X PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    $ clamp, start-up off in power-down
 XT1 PG X T1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2u pd=2u           $ start-up injection, L 0.5u

@@ -64,9 +64,18 @@ The three failing decks then ran through (hand runs of the sign-off's decks with
 After that change, the transfer bench at ff_hot still stopped at the tenth CLK edge (78.6 us) in every repeat, and stopped 10 ns later when CLK was moved 10 ns later, so the failure follows the circuit state and not a rounding of the breakpoints.
 A minimum breakpoint spacing (``minbreak``) did not help, and a PWL clock stopped at its first repeated edge.
 A largest internal step of 5 ns, with the print step left at 10 ns, ran the same deck through at the same CPU time, so every whole-circuit bench now runs ``tran 10n T 0 5n`` (hand runs of the sign-off's deck at ff_hot).
-In the clean-clone CI run with that step (commit f8e8133), every transfer run and all 30 offset samples completed, but the wake-up bench at ss_cold stopped 115 ns after PD release, at the sequencer's reset release on the ramping VDDL, as the trim bench had in an earlier run.
-This stop is not mended.
-The whole-circuit rows that run at ss_cold stand in signoff/pending with a tool: reason and the figures of the runs that completed.
+In the clean-clone CI run with that step (commit f8e8133), every transfer run and all 30 offset samples completed, but the wake-up bench at ss_cold stopped 115 ns after PD release, as the trim bench had in an earlier run; the sequencer's reset was being released then, with VDDL already up.
+The cause was in the bias, not in the sequencer: see the next entry.
+
+**The start-up pull-up's mid node swung to -17 V at PD release.**
+The start-up pull-up was two PMOS of L = 100 um in series, both gated by PD.
+When PD fell, the channel charge of their large gates was drawn from the node between them, which touches no junction to VSS, so in the kit's quasi-static model it fell to -4.8 V within 5 ns and to -17 V at worst (hand run of the sign-off's wake-up deck at ss_cold to 1.115 us, every node saved).
+The stop 115 ns after PD release followed this state: itl4 = 30 or 100 and gmin = 1e-12 stopped at the same moment, and only rshunt = 1e12, which ties every node to ground, carried the deck past it.
+The pull-up is now one PMOS of L = 200 um from VDD to X, whose NMOS junctions clamp it at -0.61 V.
+Its path to VSS through the PD clamp of X has only one off device, of 0.00075 squares, against the plan's two off devices in every path; its leakage is far below the long-channel figure of tens of nanoamperes a square.
+The same wake-up deck at ss_cold then ran through all 74.9 us, and the start-up time fell to 0.39, 0.56 and 0.31 us at tt, ss_cold and ff_hot (hand runs with ``signoff sim``, startup bench).
+In the first 1.5 us of that deck, no node then leaves the rails by more than a junction drop (X at -0.61 V is the lowest, the OTA Miller node at 0.36 V above VDD the highest).
+The same search over the first 10 us of the wake-up deck at tt and ff_hot found one more excursion, which no row judges and which is not changed: at PD release the charge amplifier's first-stage output rises 0.4 V above VDD (1.72 V at ff_hot, above VDD + 0.3 V for 124 ns), held there by the drain junctions, and the node between the nulling resistor and the Miller capacitor reaches 2.16 V.
 
 **VDDL dipped by more than 20 mV at clock edges.**
 With the CLKSEQ driver on VDDL, the sequencer clock's load is charged from VDDL, and the 0.5 pF decoupling let VDDL dip by more than 20 mV at ff_hot.

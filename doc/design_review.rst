@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
-The table keeps each fault found then (F1 to F7) and each fault that building the circuit found in the plan (F8 to F10), with the fix now in the circuit and the run that covers it.
+The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), and the cases of a second review of the plan that held (F12 and F13), with the fix now in the circuit and the run that covers it.
 Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit f8e8133 (the wake-up figure at ss_cold from the same kind of run on commit 4388065), unless the entry names a hand run.
 
 .. list-table::
@@ -64,3 +64,18 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - CLKSEQ and RSTSEQ were driven from VDD into the sequencer's cells, whose supply and n-well is VDDL, so their inputs rose above their own supply at every clock edge and while VDDL ramped. ngspice stopped at random clock edges in 2 of 30 offset samples and at the reset release of the trim bench at ss_cold (found while building).
      - The last stage of CLKSEQ and of RSTSEQ runs on VDDL, and VDDL has about 1 pF of decoupling. Every whole-circuit bench prints at 10 ns and steps at most 5 ns.
      - whole-circuit runs of the sign-off: all 30 offset samples and the transfer bench at every corner completed in the run of f8e8133, but the wake-up bench at ss_cold still stopped at the reset release, so the rows that run at ss_cold stand in signoff/pending with a tool: reason; clock generator bench (reset released 25 to 33 ns after VDDL is up, deepest VDDL dip 19 mV at ff_hot)
+   * - F11
+     - high
+     - PD release at ss_cold: the start-up pull-up of the bias was two PMOS of L = 100 um in series, both gated by PD, and the node between them touches no junction to VSS. The channel charge of their gates pulled it to -17 V in the kit's quasi-static model, and ngspice stopped 115 ns later in every wake-up run at ss_cold (found while building).
+     - The pull-up is one PMOS of L = 200 um to X, whose NMOS junctions clamp it at -0.61 V. Its path to VSS holds one off device of 0.00075 squares, an exception to the two off devices of the plan that leaks far less than one square would.
+     - wakeup bench at ss_cold, which stopped at 1.115 us before the change and now runs through (42.45 us at ss_cold, hand run with signoff sim); startup bench (bias_startup): 0.39, 0.56 and 0.31 us at tt, ss_cold and ff_hot (hand runs with signoff sim)
+   * - F12
+     - high
+     - READY on transistors: the wake-up row times only OUT, and no transistor row reads READY. A slow tail at ss_cold that settles at 85 us passes the row, while READY with COUNT = 6 rises at 47 us and marks wrong samples valid; a READY clamp of the wrong polarity holds the pin low for ever (second review of the plan).
+     - The wake-up bench programs COUNT = 6, the earliest READY, and reads READY. The project's rows wakeup_ready_count (CLK rises from PD release to READY, exactly 6), wakeup_ready_falls (none) and wakeup_ready_settled (no held sample after READY outside 2 mV) judge it, and READY high at the release or never rising voids the run.
+     - wakeup bench at every corner: 6 clocks, no fall and no unsettled sample at tt, ss_cold and ff_hot (hand runs with signoff sim); tests/test_post.py plants READY one clock early and late, a fall, a slow tail and a clamp of the wrong polarity on synthetic records
+   * - F13
+     - high
+     - Trim rows with a dead or swapped bit: the unit row read only the step from code 0 to 1 and the range row only full scale, so a dead bit 4 (range 119 fF at tt), swapped bits 4 and 5, or a dead bit 0 (0 fF) all passed (second review of the plan).
+     - The trim bench steps through both sides of every binary carry (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) and full scale, for both signs. trim_unit takes the largest absolute carry step, and the project's row trim_monotonic counts carry steps that do not move with the code (none allowed).
+     - trim bench at every corner: largest carry step 1.076 and 1.179 fF and no step of the wrong sign at tt and ss_cold (hand runs with signoff sim); tests/test_post.py plants a dead bit 4, a dead bit 0, swapped bits 4 and 5 and a swapped sign on synthetic records, and each makes a figure fail

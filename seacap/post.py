@@ -15,12 +15,15 @@ READ_BEFORE_S = 20e-9
 # full scale of dC in fF
 FULL_SCALE_FF = 350.0
 
+# codes below and above each binary carry of the trim magnitude
+CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64)]
+
 # band of the wake-up time in V
 WAKEUP_BAND_V = 2e-3
 
 COLUMNS = {
     "transfer": ["clk", "out", "dcff"],
-    "wakeup": ["clk", "out", "pd"],
+    "wakeup": ["clk", "out", "pd", "ready"],
     "trim": ["clk", "out", "dcff", "trim_sign", *(f"trim{bit}" for bit in range(7))],
 }
 
@@ -65,11 +68,47 @@ def wakeup(time, vectors):
     releases = measure.crossings(time, pd, (pd.max() + pd.min()) / 2, -1)
     if releases.size != 1:
         raise measure.MeasurementError(f"the wake-up needs exactly one power-down release, found {releases.size}")
+    release = releases[0]
     moments, held, _ = reads(time, vectors)
-    after = moments > releases[0]
+    after = moments > release
     settled = measure.settling_time(moments[after], held[after], WAKEUP_BAND_V)
     print(f"wakeup: {after.sum()} reads after release, settled at {held[-1]:.4f} V", flush=True)
-    return {"time_us": (settled - releases[0]) * 1e6}
+
+    # READY: low until the count ends, then high, with every later held sample settled
+    ready = readiness(time, vectors, release)
+    late = moments > ready["rise"]
+    unsettled = int(np.sum(np.abs(held[late] - held[-1]) > WAKEUP_BAND_V))
+    print(f"wakeup: READY rose at clock edge {ready['clocks']}, {late.sum()} reads after it, {unsettled} unsettled", flush=True)
+    return {
+        "time_us": (settled - release) * 1e6,
+        "ready_clocks": ready["clocks"],
+        "ready_falls": ready["falls"],
+        "unsettled_after_ready": unsettled,
+    }
+
+
+def readiness(time, vectors, release):
+    """When READY first rises after the release, as the count of CLK rising edges up to it, and its falls after that.
+
+    READY must be low at the release, and must rise within the record.
+    """
+    clock, ready = vectors["clk"], vectors["ready"]
+    clock_threshold = (clock.max() + clock.min()) / 2
+    ready_threshold = clock_threshold
+    if measure.value_at(time, ready, release)[0] > ready_threshold:
+        raise measure.MeasurementError("READY is high at the power-down release")
+    rises = measure.crossings(time, ready, ready_threshold, +1)
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise measure.MeasurementError("READY never rose after the power-down release")
+    rise = rises[0]
+    edges = measure.crossings(time, clock, clock_threshold, +1)
+    falls = measure.crossings(time, ready, ready_threshold, -1)
+    return {
+        "rise": rise,
+        "clocks": int(np.sum((edges > release) & (edges <= rise))),
+        "falls": int(np.sum(falls > rise)),
+    }
 
 
 def trim_code(sign, bits):
@@ -97,8 +136,16 @@ def trim(time, vectors, vdd):
             raise measure.MeasurementError(f"the trim bench has no level with code {code} at dC = 0")
         return (levels[(0.0, code)] - levels[(0.0, 0)]) / slope
 
+    # steps over the binary carries, in the direction of the code
+    steps = [sign * (cancelled(sign * upper) - cancelled(sign * lower)) for sign in (1, -1) for lower, upper in CARRIES]
+    wrong = sum(step <= 0 for step in steps)
     print(f"trim: sensitivity {slope * 1e3:.4f} mV/fF from {len(untrimmed)} levels at code 0", flush=True)
-    return {"lsb_ff": cancelled(1), "range_ff": min(cancelled(127), -cancelled(-127))}
+    print("trim: carry steps in fF " + " ".join(f"{step:.3f}" for step in steps), flush=True)
+    return {
+        "lsb_ff": max(abs(step) for step in steps),
+        "wrong_sign_steps": wrong,
+        "range_ff": min(cancelled(127), -cancelled(-127)),
+    }
 
 
 def main(argv=None):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from seacap import measure, post
+from seacap import measure, post, trimdeck
 
 PERIOD = 7.8125e-6
 VCM = 0.55
@@ -78,14 +78,17 @@ def test_transfer_needs_three_levels():
         post.transfer(time, vectors)
 
 
-def wakeup_record(tau):
+def wakeup_record(tau, ready_edge=6):
+    """A wake-up from PD release at 1 us, the output settling from 40 us, READY rising 5 ns after the given CLK rise."""
     time = np.arange(0, 121.8e-6, 5e-9)
     release = 1e-6
     pd = np.where(time < release, 1.2, 0.0)
     start = 40e-6
     settled = VCM + 0.2485
     envelope = np.where(time < start, VCM, settled - (settled - VCM) * np.exp(-(time - start) / tau))
-    return time, {"clk": clock(time), "out": envelope, "pd": pd}
+    rise = 0.5e-6 + ready_edge * PERIOD + 5e-9
+    ready = np.where(time >= rise, 1.2, 0.0)
+    return time, {"clk": clock(time), "out": envelope, "pd": pd, "ready": ready}
 
 
 def test_wakeup_time_of_a_known_tail():
@@ -112,30 +115,134 @@ def test_wakeup_unsettled_fails():
         post.wakeup(time, vectors)
 
 
-def trim_record(unit_ff, sign_of_trim=1):
-    time = np.arange(0, 192.2e-6, 5e-9)
-    steps = [0.5e-6 + period * PERIOD + 0.1e-6 for period in (9, 12, 15, 18, 21)]
-    imbalance = schedule(time, steps, [0, -175, 175, 0, 0, 0])
-    code = schedule(time, steps, [0, 0, 0, 1, 127, -127])
+def test_ready_counts_clock_rises_after_release():
+    # CLK rises at 0.5 us + k periods; the rises after PD release at 1 us are k = 1 to 6
+    time, vectors = wakeup_record(2e-6, ready_edge=6)
+    figures = post.wakeup(time, vectors)
+    assert figures["ready_clocks"] == 6
+    assert figures["ready_falls"] == 0
+    assert figures["unsettled_after_ready"] == 0
+
+
+def test_ready_one_clock_early_or_late():
+    assert post.wakeup(*wakeup_record(2e-6, ready_edge=5))["ready_clocks"] == 5
+    assert post.wakeup(*wakeup_record(2e-6, ready_edge=8))["ready_clocks"] == 8
+
+
+def test_ready_before_the_output_settles_counts_the_unsettled_reads():
+    # a tail of 10 us from 40 us is 2 mV off until about 88 us; READY at the 6th rise (47.4 us) marks reads at
+    # 51.2, 59.0, 66.8, 74.7 and 82.5 us valid that are not
+    time, vectors = wakeup_record(10e-6, ready_edge=6)
+    reads = 0.5e-6 + np.arange(200) * PERIOD + PERIOD / 2 - 20e-9
+    tail = 0.2485 * np.exp(-(reads - 40e-6) / 10e-6)
+    expected = int(np.sum((reads > 0.5e-6 + 6 * PERIOD) & (reads < 121.8e-6) & (tail > 2e-3)))
+    figures = post.wakeup(time, vectors)
+    assert figures["unsettled_after_ready"] == expected
+    assert expected == 5
+
+
+def test_ready_that_falls_again_is_counted():
+    time, vectors = wakeup_record(2e-6)
+    vectors["ready"] = np.where((time > 60e-6) & (time < 61e-6), 0.0, vectors["ready"])
+    assert post.wakeup(time, vectors)["ready_falls"] == 1
+
+
+def test_ready_high_at_release_fails():
+    # a clamp of the wrong polarity
+    time, vectors = wakeup_record(2e-6)
+    vectors["ready"] = 1.2 - vectors["ready"]
+    with pytest.raises(measure.MeasurementError):
+        post.wakeup(time, vectors)
+
+
+def test_ready_that_never_rises_fails():
+    time, vectors = wakeup_record(2e-6)
+    vectors["ready"] = np.zeros(time.size)
+    with pytest.raises(measure.MeasurementError):
+        post.wakeup(time, vectors)
+
+
+NOMINAL_WEIGHTS = [1.07 * 2**bit for bit in range(7)]
+
+
+def trim_record(weights=NOMINAL_WEIGHTS, sign_of_trim=1, codes=None):
+    """The trim bench's levels, with the imbalance that each magnitude bit cancels given in fF."""
+    time = np.arange(0, trimdeck.stop_time() + 1e-7, 5e-9)
+    plan = trimdeck.levels()
+    if codes is not None:
+        plan = [(dc, code) for (dc, _), code in zip(plan, codes)]
+    moments = trimdeck.change_times()
+    imbalance = schedule(time, moments, [0] + [dc for dc, _ in plan])
+    code = schedule(time, moments, [0] + [code for _, code in plan])
     magnitude = np.abs(code)
     vectors = {"clk": clock(time), "dcff": imbalance, "trim_sign": np.where(code < 0, 1.2, 0.0)}
+    cancelled = np.zeros(time.size)
     for bit in range(7):
-        vectors[f"trim{bit}"] = np.where((magnitude >> bit) & 1, 1.2, 0.0)
-    equivalent = imbalance + sign_of_trim * unit_ff * code
+        on = (magnitude >> bit) & 1
+        vectors[f"trim{bit}"] = np.where(on, 1.2, 0.0)
+        cancelled += on * weights[bit]
+    equivalent = imbalance + sign_of_trim * np.sign(code) * cancelled
     vectors["out"] = held_output(time, equivalent, 0.71e-3)
     return time, vectors
 
 
 def test_trim_gives_lsb_and_range():
-    figures = post.trim(*trim_record(1.07), vdd=1.2)
+    figures = post.trim(*trim_record(), vdd=1.2)
     assert figures["lsb_ff"] == pytest.approx(1.07, rel=1e-3)
+    assert figures["wrong_sign_steps"] == 0
     assert figures["range_ff"] == pytest.approx(127 * 1.07, rel=1e-3)
 
 
-def test_trim_with_a_swapped_sign_gives_a_negative_range():
-    figures = post.trim(*trim_record(1.07, sign_of_trim=-1), vdd=1.2)
-    assert figures["lsb_ff"] < 0
+def test_trim_lsb_is_the_largest_carry_step():
+    # bit 6 is 2 % heavy, so the carry from 63 to 64 is 1.07 + 0.02 * 68.48 fF, on both signs
+    weights = list(NOMINAL_WEIGHTS)
+    weights[6] *= 1.02
+    figures = post.trim(*trim_record(weights), vdd=1.2)
+    assert figures["lsb_ff"] == pytest.approx(1.07 + 0.02 * 68.48, rel=1e-3)
+    assert figures["wrong_sign_steps"] == 0
+
+
+def test_trim_a_dead_bit_makes_a_wrong_step():
+    # bit 4 never driven: the carry from 15 to 16 goes back by 15 units on each sign, and 31 (15 units)
+    # to 32 jumps by 17
+    weights = list(NOMINAL_WEIGHTS)
+    weights[4] = 0.0
+    figures = post.trim(*trim_record(weights), vdd=1.2)
+    assert figures["lsb_ff"] == pytest.approx(17 * 1.07, rel=1e-3)
+    assert figures["wrong_sign_steps"] == 2
+
+
+def test_trim_a_dead_bit_0_fails():
+    # code 1 cancels nothing, a step of zero; the carry from 1 to 2 is two units
+    weights = list(NOMINAL_WEIGHTS)
+    weights[0] = 0.0
+    figures = post.trim(*trim_record(weights), vdd=1.2)
+    assert figures["wrong_sign_steps"] == 2
+    assert figures["lsb_ff"] == pytest.approx(2 * 1.07, rel=1e-3)
+
+
+def test_trim_swapped_bits_fail():
+    # bits 4 and 5 swapped: the carry from 15 to 16 jumps by 17 units, the one from 31 to 32 falls by 31 units
+    weights = list(NOMINAL_WEIGHTS)
+    weights[4], weights[5] = weights[5], weights[4]
+    figures = post.trim(*trim_record(weights), vdd=1.2)
+    assert figures["lsb_ff"] == pytest.approx(31 * 1.07, rel=1e-3)
+    assert figures["wrong_sign_steps"] == 2
+
+
+def test_trim_with_a_swapped_sign():
+    # every step goes the wrong way, and the range is negative
+    figures = post.trim(*trim_record(sign_of_trim=-1), vdd=1.2)
+    assert figures["wrong_sign_steps"] == 14
+    assert figures["lsb_ff"] == pytest.approx(1.07, rel=1e-3)
     assert figures["range_ff"] == pytest.approx(-127 * 1.07, rel=1e-3)
+
+
+def test_trim_without_a_carry_code_fails():
+    # a bench that skipped code 16 cannot give the carry from 15 to 16
+    codes = [0] + [17 if code == 16 else code for code in trimdeck.CODES]
+    with pytest.raises(measure.MeasurementError):
+        post.trim(*trim_record(codes=codes), vdd=1.2)
 
 
 def test_trim_code():

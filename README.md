@@ -120,7 +120,7 @@ One bench at one corner, while you design:
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/. The whole-circuit benches include benches/macro_fixture.sp: the sensor (2.63 pF plates with 1.32 pF of back capacitance each, ΔC stepped by a charge-conserving element), CLK with 2 ns edges through 1 kohm, VP, VN and VCM through 100 ohm, PD through 1 kohm, OUT loaded with 2 pF, and COUNT = 8.
+Every bench is a plain ngspice deck in benches/. The whole-circuit benches include benches/macro_fixture.sp: the sensor (2.63 pF plates with 1.32 pF of back capacitance each, ΔC stepped by a charge-conserving element), CLK with 2 ns edges through 1 kohm, VP, VN and VCM through 100 ohm, PD through 1 kohm, and OUT loaded with 2 pF. Each bench sets COUNT: 8, or 6 in the wake-up bench.
 PD is released 1 us into each run, and HOLD keeps PH1 for the first four clocks.
 
 | Bench | What it measures |
@@ -129,8 +129,8 @@ PD is released 1 us into each run, and HOLD keeps PH1 for the first four clocks.
 | offset | held OUT minus VCM at ΔC = 0 and trim code 0, the first conversion after HOLD |
 | supply | mean VDD current over two periods of conversion |
 | powerdown | mean VDD current over two periods with PD high and CLK running |
-| wakeup | time from PD release until the held OUT stays within 2 mV of its last value, at ΔC = +350 fF |
-| trim | held OUT at codes 0, +1, +127 and −127, with the sensitivity of the same run |
+| wakeup | time from PD release until the held OUT stays within 2 mV of its last value, at ΔC = +350 fF; with COUNT = 6, the CLK rises until READY rises, READY's later falls, and the held samples after READY outside 2 mV |
+| trim | held OUT at the codes on both sides of every binary carry (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) and at ±127, for both signs, with the sensitivity of the same run; the stimulus is benches/trim_sources.sp, written by `python3 -m seacap.trimdeck` (`make benches`) |
 | stability | loop phase margin of each OTA in its phase configuration, by Middlebrook's method |
 | startup | bias output current from PD release until it stays within 5 % |
 | clkgen | non-overlap, early lead, edges and power-down current of the clock generator alone (no row) |
