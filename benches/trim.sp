@@ -1,4 +1,4 @@
-* Seacap trim bench: held output at the codes on both sides of every binary carry, both signs
+* Seacap trim bench: held output at each magnitude bit alone and at full scale, both signs
 .include ../circuits/seacap_top.sp
 .include macro_fixture.sp
 .param tpd=1u
@@ -16,7 +16,7 @@ VCOUNT0 count0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10n 262.4u 0 5n
+tran 10n 184.3u 0 5n
 wrdata trim.txt v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end

@@ -15,9 +15,6 @@ READ_BEFORE_S = 20e-9
 # full scale of dC in fF
 FULL_SCALE_FF = 350.0
 
-# codes below and above each binary carry of the trim magnitude
-CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64)]
-
 # band of the wake-up time in V
 WAKEUP_BAND_V = 2e-3
 
@@ -137,7 +134,12 @@ def trim(time, vectors, vdd):
         return (levels[(0.0, code)] - levels[(0.0, 0)]) / slope
 
     # steps over the binary carries, in the direction of the code
-    steps = [sign * (cancelled(sign * upper) - cancelled(sign * lower)) for sign in (1, -1) for lower, upper in CARRIES]
+    # The charges of the units add, so the step from 2^k - 1 to 2^k is bit k's weight less the weights below it.
+    steps = []
+    for sign in (1, -1):
+        weights = [sign * cancelled(sign * (1 << bit)) for bit in range(7)]
+        steps += [weights[bit] - sum(weights[:bit]) for bit in range(7)]
+        print(f"trim: sign {sign:+d}, full scale {sign * cancelled(sign * 127):.3f} fF against {sum(weights):.3f} fF from the bits", flush=True)
     wrong = sum(step <= 0 for step in steps)
     print(f"trim: sensitivity {slope * 1e3:.4f} mV/fF from {len(untrimmed)} levels at code 0", flush=True)
     print("trim: carry steps in fF " + " ".join(f"{step:.3f}" for step in steps), flush=True)

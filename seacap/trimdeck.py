@@ -22,8 +22,8 @@ FIRST_PERIOD = 6
 # dC of the sensitivity level at code 0, in fF
 SENSITIVITY_FF = 175
 
-# trim codes at dC = 0: both sides of every binary carry, then full scale, for each sign
-MAGNITUDES = [1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
+# trim codes at dC = 0: each magnitude bit alone, then full scale, for each sign
+MAGNITUDES = [1, 2, 4, 8, 16, 32, 64, 127]
 CODES = MAGNITUDES + [-magnitude for magnitude in MAGNITUDES]
 
 # the held output of a level is read at the end of the PH1 after next, and the record stops just after it

@@ -241,6 +241,7 @@ def test_trim_with_a_swapped_sign():
 def test_trim_without_a_carry_code_fails():
     # a bench that skipped code 16 cannot give the carry from 15 to 16
     codes = [0] + [17 if code == 16 else code for code in trimdeck.CODES]
+    assert 16 in trimdeck.CODES
     with pytest.raises(measure.MeasurementError):
         post.trim(*trim_record(codes=codes), vdd=1.2)
 

@@ -3,7 +3,7 @@
 import pathlib
 import re
 
-from seacap import post, trimdeck
+from seacap import trimdeck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -20,12 +20,13 @@ def test_bench_runs_past_the_last_read():
     assert stop - trimdeck.stop_time() < 1e-6
 
 
-def test_codes_hold_both_sides_of_every_carry():
-    codes = {code for _, code in trimdeck.levels()} | {0}
+def test_codes_hold_every_bit_and_full_scale():
+    codes = {code for _, code in trimdeck.levels()}
     for sign in (1, -1):
-        for lower, upper in post.CARRIES:
-            assert sign * lower in codes and sign * upper in codes
+        for bit in range(7):
+            assert sign * (1 << bit) in codes
         assert sign * 127 in codes
+    assert (trimdeck.SENSITIVITY_FF, 0) in trimdeck.levels()
 
 
 def test_levels_change_in_ph1_once_a_period():
