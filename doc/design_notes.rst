@@ -112,6 +112,14 @@ The bit-0 switch to VCM is a CMOS pair at L = 0.5 um (1.0 Mohm PMOS and 130 kohm
 The first check integrated the current of the CTR source with ``meas integ``, which samples too coarsely around the edges.
 The check now copies the CTR current into 1 pF with a current-controlled source, and a 10 fF reference capacitor reads exactly 10.000 fF.
 
+**A trim bench over every binary carry made the sign-off take 71 minutes.**
+The first bench for the carry steps held dC = 0 at both codes of every carry (0 and 1, 1 and 2, 3 and 4, up to 63 and 64) and at full scale, for both signs: 28 conversions, 262 us of the whole circuit.
+It took 2071 s at tt alone and 2633 s inside the sign-off, which schedules it late, so the whole sign-off took 4257 s (clean-clone CI run of commit 781f6ed).
+The charges of the units add at the summing node, so the step from 2^k - 1 to 2^k equals bit k's weight less the weights below it.
+On the records of that bench, the steps computed from the single-bit codes agreed with the measured ones within 0.004 fF at tt and 0.008 fF at ss_cold, and full scale agreed with the sum of the bits within 0.03 fF (hand runs with ``signoff sim`` at tt and ss_cold, read again with ``python3 -m seacap.post trim``).
+The bench now holds each magnitude bit alone and full scale, for both signs: 18 conversions, 184 us.
+It prints full scale beside the sum of the bits, so a code-dependent error would show.
+
 Sequencer
 ---------
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
 The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), and the cases of a second review of the plan that held (F12 and F13), with the fix now in the circuit and the run that covers it.
-Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit f8e8133 (the wake-up figure at ss_cold from the same kind of run on commit 4388065), unless the entry names a hand run.
+Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit 8b0d4c4, unless the entry names a hand run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - high
      - Switch conduction at ss_cold: minimum-length NMOS and PMOS thresholds leave both off at VCM on a 1.08 V supply, so the top of the transfer curve is lost.
      - Every switch at VCM or on the signal (S1, S2, S3, the S/H switches, the trim bit-0 switch to VCM) is a CMOS pair at L = 0.5 um, at most 15 kohm over 0.27 to 0.83 V at ss_cold (S/H and S3). The OTA gain is at least 80 dB over 0.27 to 0.83 V at every corner (hand run).
-     - transfer bench at ss_cold over dC = -350 to +350 fF (sensitivity_all_corners, nonlinearity): 0.6438 mV/fF and 0.0240 % of full scale at ss_cold
+     - transfer bench at ss_cold over dC = -350 to +350 fF (sensitivity_all_corners, nonlinearity): 0.6438 mV/fF and 0.0239 % of full scale at ss_cold
    * - F3
      - high
      - Power-down at ff, 1.32 V, 85 C: the kit's flip-flops leak about 22 nA each, so a sequencer on the always-on supply takes the whole 300 nA row (the synthesised sequencer draws 249 nA in reset at ff_hot, hand run).
@@ -38,12 +38,12 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - medium
      - S/H hold transition: stage 1 slews at 0.2 to 0.29 V/us, so a full-scale sample read at mid-PH1 is 3 to 10 mV short.
      - OUT is valid in the last 0.3 us of PH1. Every bench reads the held output 20 ns before CLK falls.
-     - transfer bench at every corner (nonlinearity): 0.0030, 0.0240 and 0.0103 % at tt, ss_cold and ff_hot; wakeup bench: 42.45 us at every corner
+     - transfer bench at every corner (nonlinearity): 0.0030, 0.0239 and 0.0103 % at tt, ss_cold and ff_hot; wakeup bench: 42.45 us at every corner
    * - F6
      - medium
      - Trim bit 0 as two cap_cmim units in series leaves a node that only capacitors touch, so the operating point fails.
      - Bit 0 is one unit whose bottom plate swings between VCM and VN. A bit that is off holds its plate on VN.
-     - trim bench (trim_unit, trim_range): LSB 1.074, 1.174 and 0.976 fF and range 136.5, 148.9 and 124.0 fF at tt, ss_cold and ff_hot
+     - trim bench (trim_unit, trim_range): largest carry step 1.076, 1.176 and 0.979 fF and range 136.5, 148.9 and 124.0 fF at tt, ss_cold and ff_hot
    * - F7
      - medium
      - PH1 reset noise: the OTA's noise frozen on CTR reaches OUT about 7.5 times larger, about 0.5 mV, so the stretch row keeps only about 2 dB.
@@ -53,7 +53,7 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - high
      - Power-down at ss_cold: every switch on CTR is open, so the summing node with the 64 trim units floats on junction leakage alone, and the operating point of every whole-circuit bench failed (found while building).
      - A weak NMOS keeper (L = 0.5 um) holds CTR at VCM while PD is high. It is off whenever the amplifier runs and draws nothing from VCM.
-     - every whole-circuit bench reaching its operating point at ss_cold: 0.6438 mV/fF and 0.0240 % of full scale at ss_cold
+     - every whole-circuit bench reaching its operating point at ss_cold: 0.6438 mV/fF and 0.0239 % of full scale at ss_cold
    * - F9
      - medium
      - VDDL floats on leakage while the header is off, so the sequencer's supply and state are undefined in power-down (NaN on VDDL in the operating point at ss_cold, found while building).
@@ -63,19 +63,19 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - medium
      - CLKSEQ and RSTSEQ were driven from VDD into the sequencer's cells, whose supply and n-well is VDDL, so their inputs rose above their own supply at every clock edge and while VDDL ramped. ngspice stopped at random clock edges in 2 of 30 offset samples and at the reset release of the trim bench at ss_cold (found while building).
      - The last stage of CLKSEQ and of RSTSEQ runs on VDDL, and VDDL has about 1 pF of decoupling. Every whole-circuit bench prints at 10 ns and steps at most 5 ns.
-     - whole-circuit runs of the sign-off: all 30 offset samples and the transfer bench at every corner completed in the run of f8e8133, but the wake-up bench at ss_cold still stopped at the reset release, so the rows that run at ss_cold stand in signoff/pending with a tool: reason; clock generator bench (reset released 25 to 33 ns after VDDL is up, deepest VDDL dip 19 mV at ff_hot)
+     - whole-circuit runs of the sign-off: all 30 offset samples and the transfer bench at every corner completed in the run of f8e8133, but the wake-up bench at ss_cold still stopped at the reset release, whose cause was F11; every whole-circuit run completes since; clock generator bench (reset released 25 to 33 ns after VDDL is up, deepest VDDL dip 19 mV at ff_hot)
    * - F11
      - high
      - PD release at ss_cold: the start-up pull-up of the bias was two PMOS of L = 100 um in series, both gated by PD, and the node between them touches no junction to VSS. The channel charge of their gates pulled it to -17 V in the kit's quasi-static model, and ngspice stopped 115 ns later in every wake-up run at ss_cold (found while building).
      - The pull-up is one PMOS of L = 200 um to X, whose NMOS junctions clamp it at -0.61 V. Its path to VSS holds one off device of 0.00075 squares, an exception to the two off devices of the plan that leaks far less than one square would.
-     - wakeup bench at ss_cold, which stopped at 1.115 us before the change and now runs through (42.45 us at ss_cold, hand run with signoff sim); startup bench (bias_startup): 0.39, 0.56 and 0.31 us at tt, ss_cold and ff_hot (hand runs with signoff sim)
+     - wakeup bench at ss_cold, which stopped at 1.115 us before the change and now runs through (42.45 us at ss_cold); startup bench (bias_startup): 0.39, 0.56 and 0.31 us at tt, ss_cold and ff_hot
    * - F12
      - high
      - READY on transistors: the wake-up row times only OUT, and no transistor row reads READY. A slow tail at ss_cold that settles at 85 us passes the row, while READY with COUNT = 6 rises at 47 us and marks wrong samples valid; a READY clamp of the wrong polarity holds the pin low for ever (second review of the plan).
      - The wake-up bench programs COUNT = 6, the earliest READY, and reads READY. The project's rows wakeup_ready_count (CLK rises from PD release to READY, exactly 6), wakeup_ready_falls (none) and wakeup_ready_settled (no held sample after READY outside 2 mV) judge it, and READY high at the release or never rising voids the run.
-     - wakeup bench at every corner: 6 clocks, no fall and no unsettled sample at tt, ss_cold and ff_hot (hand runs with signoff sim); tests/test_post.py plants READY one clock early and late, a fall, a slow tail and a clamp of the wrong polarity on synthetic records
+     - wakeup bench at every corner: 6 clocks, no fall and no unsettled sample at tt, ss_cold and ff_hot; tests/test_post.py plants READY one clock early and late, a fall, a slow tail and a clamp of the wrong polarity on synthetic records
    * - F13
      - high
      - Trim rows with a dead or swapped bit: the unit row read only the step from code 0 to 1 and the range row only full scale, so a dead bit 4 (range 119 fF at tt), swapped bits 4 and 5, or a dead bit 0 (0 fF) all passed (second review of the plan).
-     - The trim bench steps through both sides of every binary carry (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) and full scale, for both signs. trim_unit takes the largest absolute carry step, and the project's row trim_monotonic counts carry steps that do not move with the code (none allowed).
-     - trim bench at every corner: largest carry step 1.076 and 1.179 fF and no step of the wrong sign at tt and ss_cold (hand runs with signoff sim); tests/test_post.py plants a dead bit 4, a dead bit 0, swapped bits 4 and 5 and a swapped sign on synthetic records, and each makes a figure fail
+     - The trim bench holds each magnitude bit alone and full scale, for both signs. Each carry step (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) is the bit's weight less the weights below it, which a bench over both codes of every carry matched within 0.008 fF. trim_unit takes the largest absolute carry step, and the project's row trim_monotonic counts carry steps that do not move with the code (none allowed).
+     - trim bench at every corner: largest carry step 1.076, 1.176 and 0.979 fF and no step of the wrong sign at tt, ss_cold and ff_hot; tests/test_post.py plants a dead bit 4, a dead bit 0, swapped bits 4 and 5 and a swapped sign on synthetic records, and each makes a figure fail

@@ -22,35 +22,43 @@ A constant-gm bias, a non-overlapping clock generator, a sign-magnitude trim arr
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, simulated by `signoff run signoff/seacap.toml` inside `.ci/run` on a clean clone of commit f8e8133.
-The wake-up figure at ss_cold comes from the same kind of run on commit 4388065, whose circuits differ only by the VDDL decoupling (0.5 pF then, 1 pF now), because in the later run ngspice stopped the wake-up bench at ss_cold.
+Every figure below comes from the schematic with estimated wire loads, simulated by `signoff run signoff/seacap.toml` inside `.ci/run` on a clean clone of commit 8b0d4c4.
 No block is drawn yet, so nothing here is extracted.
-The whole-circuit rows (sensitivity to trim) simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
+The whole-circuit rows (sensitivity to trim, and the project's READY and trim-step rows) simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
 The stability rows simulate each OTA with its switches as transistors, and the start-up row the bias alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7092 | | | met |
 | sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7092 | 0.6438 | 0.7875 | met |
-| nonlinearity (% of full scale) | at most 0.2 | 0.0030 | 0.0240 | 0.0103 | met on the schematic; the row asks for the extracted core |
-| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.434 | | | met |
+| nonlinearity (% of full scale) | at most 0.2 | 0.0030 | 0.0239 | 0.0103 | met on the schematic; the row asks for the extracted core |
+| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.395 (mean 0.157, sigma 0.079) | | | met |
 | active_current (uA) | at most 20 at tt | 15.70 | | | met |
 | powerdown_current (nA), at -20 / 85 C | at most 300 | 0.29 / 14.8 | 0.052 / 3.66 | 1.86 / 74.6 | met |
 | wakeup (us) | at most 100 | 42.45 | 42.45 | 42.45 | met |
-| trim_unit (fF) | at most 2 | 1.074 | 1.174 | 0.976 | met |
+| trim_unit (fF), largest carry step | at most 2 | 1.076 | 1.176 | 0.979 | met |
 | trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | met |
 | stability_reset (deg) | at least 60 | 72.98 | 76.77 | 66.22 | met |
 | stability_transfer (deg) | at least 60 | 93.52 | 94.71 | 91.73 | met |
 | stability_hold (deg) | at least 60 | 84.78 | 88.72 | 81.02 | met |
-| bias_startup (us) | at most 20 | 1.39 | 1.67 | 0.57 | met |
+| bias_startup (us) | at most 20 | 0.39 | 0.56 | 0.31 | met |
 | noise, noise_stretch (dBV/rtHz) | at most -106, -110 | not built | | | open |
 | model_agreement (%), dynamic_range (dB) | at most 2, at least 94 | not built | | | open |
 | sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | not built | | | open |
 
+The project adds four rows of its own in signoff/seacap.toml, from a second review of the plan:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| wakeup_ready_count (CLK rises from PD release to READY, COUNT = 6) | exactly 6 | 6 | 6 | 6 | met |
+| wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | met |
+| wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | met |
+| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | met |
+
 The wake-up figure is the same at every corner because the first held sample after the four clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
-The run on 4388065 ended SIGNOFF FAIL only because the sign-off read the offset figure, far under its limit, as a possible unit slip, and the bench now declares it as printed in mV.
-ngspice with the kit's models can stop a whole-circuit run with 'timestep too small', most often at ss_cold about 115 ns after PD release, while the sequencer's reset is released on the ramping VDDL.
-The rows that run the whole circuit at ss_cold stand in signoff/pending with a 'tool:' reason, so such a stop leaves them open and does not fail CI. They are met wherever the run completed.
+READY rises 46.4 us after PD release with COUNT = 6, so every sample that it marks valid is settled.
+Every whole-circuit run completed at every corner; the sign-off took 3559 s on 8 cores.
+The stops of ngspice at ss_cold in earlier runs came from a node of the bias start-up that fell to -17 V at PD release; the start-up pull-up is now one device (doc/design_notes.rst).
 The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
 
 The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints, so the sign-off ends SIGNOFF OPEN.
@@ -59,7 +67,7 @@ The run's own record is build/signoff/seacap/spec/table.md, with one value for e
 
 ![Transfer curve at tt](doc/plots/transfer_tt.png)
 
-The plot comes from `make curve` (the transfer bench at tt run by ngspice alone, schematic): 0.7092 mV/fF and 0.0029 % of full scale.
+The plot comes from `make curve` on commit 8b0d4c4 (the transfer bench at tt run by ngspice alone, schematic): 0.7092 mV/fF and 0.0030 % of full scale.
 
 ## Ports
 
@@ -110,7 +118,7 @@ Run the tests of the product code:
 
     bash scripts/setup.sh && make test
 
-Run the whole sign-off (it takes tens of minutes on 8 cores):
+Run the whole sign-off (it takes about an hour on 8 cores):
 
     make signoff
 
@@ -130,7 +138,7 @@ PD is released 1 us into each run, and HOLD keeps PH1 for the first four clocks.
 | supply | mean VDD current over two periods of conversion |
 | powerdown | mean VDD current over two periods with PD high and CLK running |
 | wakeup | time from PD release until the held OUT stays within 2 mV of its last value, at ΔC = +350 fF; with COUNT = 6, the CLK rises until READY rises, READY's later falls, and the held samples after READY outside 2 mV |
-| trim | held OUT at the codes on both sides of every binary carry (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) and at ±127, for both signs, with the sensitivity of the same run; the stimulus is benches/trim_sources.sp, written by `python3 -m seacap.trimdeck` (`make benches`) |
+| trim | held OUT at each magnitude bit alone and at ±127, for both signs, with the sensitivity of the same run; each carry step (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) is the bit's weight less the weights below it; the stimulus is benches/trim_sources.sp, written by `python3 -m seacap.trimdeck` (`make benches`) |
 | stability | loop phase margin of each OTA in its phase configuration, by Middlebrook's method |
 | startup | bias output current from PD release until it stays within 5 % |
 | clkgen | non-overlap, early lead, edges and power-down current of the clock generator alone (no row) |
