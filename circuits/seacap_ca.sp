@@ -5,7 +5,7 @@
 
 * bias mirror
 XM8 IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; gm/ID 10, L 8u, 0.5 uA from the bias block
-XM5 TAIL IBIAS VSS VSS sg13_lv_nmos w=3u l=8u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u ; gm/ID 10, L 8u, 2 uA tail
+XM5 TAILD IBIAS VSS VSS sg13_lv_nmos w=3u l=8u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u ; gm/ID 10, L 8u, 2 uA tail
 XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=14.25u l=8u ng=19 as=2.82p ad=2.82p ps=22.52u pd=22.52u ; gm/ID 10, L 8u, 9.8 uA sink
 
 * input pair and cascodes
@@ -29,6 +29,11 @@ XCC NZ OUT cap_cmim w=32.7u l=32.7u ; 1.6 pF, GBW 2.4 MHz at tt
 XMPB IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
 XMPD D PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
 XMPV V1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
+
+* tail switch
+* Power-down pulls D and V1 to VDD, which turns the cascodes on, so the tail needs a second
+* off device in each input branch.
+XMPT TAIL PDB TAILD VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L 0.13u, 2 mV drop at 2 uA, off in power-down
 .ends seacap_ca_ota
 
 * reset switch S1 with its half-size dummy

@@ -5,7 +5,7 @@
 
 * bias mirror
 XM8 IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; gm/ID 13, L 8u, 0.25 uA from the bias block
-XM5 TAIL IBIAS VSS VSS sg13_lv_nmos w=1.5u l=8u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; gm/ID 13, L 8u, 0.5 uA tail
+XM5 TAILD IBIAS VSS VSS sg13_lv_nmos w=1.5u l=8u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; gm/ID 13, L 8u, 0.5 uA tail
 XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=5.25u l=8u ng=7 as=1.11p ad=1.11p ps=8.96u pd=8.96u ; gm/ID 13, L 8u, 1.85 uA sink
 
 * input pair and cascodes
@@ -28,6 +28,9 @@ XCC NZ OUT cap_cmim w=34.2u l=34.2u ; 1.75 pF, GBW 0.5 MHz at tt
 XMPB IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
 XMPD D PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
 XMPV V1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 0.13u, off when active
+
+* tail switch, the second off device of each input branch in power-down
+XMPT TAIL PDB TAILD VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; L 0.13u, 1 mV drop at 0.5 uA, off in power-down
 .ends seacap_sh_ota
 
 * signal switch
