@@ -22,6 +22,7 @@ COLUMNS = {
     "transfer": ["clk", "out", "dcff"],
     "wakeup": ["clk", "out", "pd", "ready"],
     "trim": ["clk", "out", "dcff", "trim_sign", *(f"trim{bit}" for bit in range(7))],
+    "core": ["clk", "outca", "dcff"],
 }
 
 
@@ -58,6 +59,28 @@ def transfer(time, vectors):
     slope, _ = measure.fit_line(x, y)
     print(f"transfer: {len(x)} levels from {x.min():g} to {x.max():g} fF", flush=True)
     return {"sensitivity_mv_per_ff": slope * 1e3, "nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF)}
+
+
+def core(time, vectors):
+    """Charge-amplifier output read just before CLK rises, at the end of the PH2 that integrated each dC."""
+    clock = vectors["clk"]
+    threshold = (clock.max() + clock.min()) / 2
+    moments = measure.crossings(time, clock, threshold, +1) - READ_BEFORE_S
+    moments = moments[moments >= time[0]]
+    if moments.size == 0:
+        raise measure.MeasurementError("the clock has no rising edge to read at")
+    output = measure.value_at(time, vectors["outca"], moments)
+    imbalance = np.round(measure.value_at(time, vectors["dcff"], moments), 3)
+    levels = measure.last_of_each_level(imbalance, output)
+    x = np.array([level for level, _ in levels])
+    y = np.array([value for _, value in levels])
+    if x.size < 3 or x.min() > -FULL_SCALE_FF or x.max() < FULL_SCALE_FF:
+        raise measure.MeasurementError(f"the core needs three or more levels over +-{FULL_SCALE_FF:g} fF, found {x.size}")
+    slope, _ = measure.fit_line(x, y)
+    if abs(slope) < 1e-5:
+        raise measure.MeasurementError(f"OUTCA does not follow dC ({slope * 1e3:.2g} mV/fF)")
+    print(f"core: {x.size} levels from {x.min():g} to {x.max():g} fF, {slope * 1e3:.4f} mV/fF at OUTCA", flush=True)
+    return {"nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF)}
 
 
 def wakeup(time, vectors):
