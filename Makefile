@@ -5,7 +5,7 @@ YOSYS ?= yosys
 CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 export TMPDIR = /tmp
 
-.PHONY: all gmid seq benches test curve signoff clean
+.PHONY: all gmid seq benches test curve crossings signoff clean
 
 all: gmid seq benches
 
@@ -38,6 +38,10 @@ test:
 # transfer curve of the whole circuit at tt
 curve: seq
 	$(PYTHON) -m seacap.curve --corner tt
+
+# shortest benches at the crossings of the specification's ranges, once, outside CI
+crossings: seq
+	$(PYTHON) -m seacap.crossings
 
 # the project's sign-off
 signoff: all
