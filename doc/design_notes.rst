@@ -35,6 +35,17 @@ The PH1 margin then agreed with a break at the OTA input (79.1 degrees from both
 The summing node of the PH2 loop has no DC path, and its operating point only converged through ngspice's transient fallback, which left it unsettled.
 A 1 TH inductor in the bench closes the loop at DC only.
 
+**The first-stage output rises 0.4 V above VDD at PD release.**
+At ff_hot the first-stage output V1 of the charge-amplifier OTA reaches 1.72 V, and the node NZ between the nulling resistor and the Miller capacitor 2.13 V, about 30 ns after PD falls.
+In power-down the plates float and OUTCA drifts to 42 mV, while V1 and NZ are held at VDD.
+The first PH1 drives TOP from near VSS to VP, which lifts CTR by 0.35 V through the 3.95 pF plate, and S1 joins OUTCA to CTR, so OUTCA jumps by 0.84 V.
+The Miller capacitor carries that step onto NZ and V1 while the bias current is still below 0.02 uA, so nothing holds V1 but the drain junctions of the load and output PMOS.
+A hand run of the core bench's deck at ff_hot with the n-well of those PMOS fed through a 0 V source measured the forward current: 69 uA at its peak, 0.105 pC in all, over about 0.35 us.
+This is harmless, so the circuit is not changed.
+The charge is a thirtieth of what one plate moves each phase, and it flows from the drains straight into a well that is tied to VDD inside the core, three orders of magnitude below what could trigger latch-up.
+No gate oxide sees more than the supply (M6 sees 0.4 V of reverse gate drive), and NZ lies between a MIM capacitor and a poly resistor on field oxide.
+The amplifier is back in its operating range 1 us after the release, while HOLD still forces PH1, so no conversion sees it (the first conversion of the core bench, taken without HOLD, already equals the second).
+
 Bias
 ----
 
@@ -75,7 +86,7 @@ The pull-up is now one PMOS of L = 200 um from VDD to X, whose NMOS junctions cl
 Its path to VSS through the PD clamp of X has only one off device, of 0.00075 squares, against the plan's two off devices in every path; its leakage is far below the long-channel figure of tens of nanoamperes a square.
 The same wake-up deck at ss_cold then ran through all 74.9 us, and the start-up time fell to 0.39, 0.56 and 0.31 us at tt, ss_cold and ff_hot (hand runs with ``signoff sim``, startup bench).
 In the first 1.5 us of that deck, no node then leaves the rails by more than a junction drop (X at -0.61 V is the lowest, the OTA Miller node at 0.36 V above VDD the highest).
-The same search over the first 10 us of the wake-up deck at tt and ff_hot found one more excursion, which no row judges and which is not changed: at PD release the charge amplifier's first-stage output rises 0.4 V above VDD (1.72 V at ff_hot, above VDD + 0.3 V for 124 ns), held there by the drain junctions, and the node between the nulling resistor and the Miller capacitor reaches 2.16 V.
+The same search over the first 10 us of the wake-up deck at tt and ff_hot found one more excursion, at the charge amplifier's first-stage output, which has an entry of its own under the charge amplifier.
 
 **VDDL dipped by more than 20 mV at clock edges.**
 With the CLKSEQ driver on VDDL, the sequencer clock's load is charged from VDDL, and the 0.5 pF decoupling let VDDL dip by more than 20 mV at ff_hot.
