@@ -42,7 +42,7 @@ The first PH1 drives TOP from near VSS to VP, which lifts CTR by 0.35 V through 
 The Miller capacitor carries that step onto NZ and V1 while the bias current is still below 0.02 uA, so nothing holds V1 but the drain junctions of the load and output PMOS.
 A hand run of the core bench's deck at ff_hot with the n-well of those PMOS fed through a 0 V source measured the forward current: 69 uA at its peak, 0.105 pC in all, over about 0.35 us.
 This is harmless, so the circuit is not changed.
-The charge is a thirtieth of what one plate moves each phase, and it flows from the drains straight into a well that is tied to VDD inside the core, three orders of magnitude below what could trigger latch-up.
+The charge is a thirtieth of what one plate moves each phase, and it flows from the drains straight into a well that is tied to VDD inside the core, far below the milliamperes that latch-up needs.
 No gate oxide sees more than the supply (M6 sees 0.4 V of reverse gate drive), and NZ lies between a MIM capacitor and a poly resistor on field oxide.
 The amplifier is back in its operating range 1 us after the release, while HOLD still forces PH1, so no conversion sees it (the first conversion of the core bench, taken without HOLD, already equals the second).
 
