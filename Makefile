@@ -45,3 +45,12 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# charge-amplifier core layout from the kit's PCells, and its picture
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON) layout/seacap_ca.py build/gds/seacap_ca.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/seacap_ca.gds doc/plots/seacap_ca_layout.png

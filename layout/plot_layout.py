@@ -1,0 +1,63 @@
+# Layout plot of the charge-amplifier core
+
+import sys
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.collections import PolyCollection
+from matplotlib.patches import Patch
+
+# drawing order, bottom first: (layer, datatype), name, colour, opacity
+LAYERS = [
+    ((31, 0), "NWell", "#c8e6c9", 0.6),
+    ((1, 0), "Activ", "#2e7d32", 0.7),
+    ((5, 0), "GatPoly", "#d32f2f", 0.7),
+    ((8, 0), "Metal1", "#1565c0", 0.5),
+    ((10, 0), "Metal2", "#8e24aa", 0.5),
+    ((30, 0), "Metal3", "#00897b", 0.6),
+    ((50, 0), "Metal4", "#f9a825", 0.7),
+    ((67, 0), "Metal5", "#6d4c41", 0.35),
+    ((36, 0), "MIM", "#ef6c00", 0.35),
+    ((126, 0), "TopMetal1", "#546e7a", 0.45),
+]
+
+
+def main(gds, png):
+    library = gdstk.read_gds(gds)
+    cell = next(c for c in library.top_level() if c.name == "seacap_ca")
+    print(f"plot: reading {gds}", flush=True)
+    figure, axes = plt.subplots(figsize=(7.5, 7.5), dpi=100)
+
+    # filled layers
+    for (layer, datatype), name, colour, alpha in LAYERS:
+        polygons = cell.get_polygons(layer=layer, datatype=datatype)
+        axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour, edgecolors="none",
+                                           alpha=alpha, rasterized=True))
+
+    # port labels on the top cell
+    for label in cell.labels:
+        x, y = label.origin
+        axes.annotate(label.text, (x, y), xytext=(-3, 0), textcoords="offset points", ha="right", va="center",
+                      fontsize=6.5, color="black",
+                      bbox=dict(boxstyle="square,pad=0.1", facecolor="white", edgecolor="none", alpha=0.8))
+        axes.plot([x], [y], marker="s", markersize=2.5, color="black")
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0 - 8, x1 + 2)
+    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (µm)")
+    axes.set_ylabel("y (µm)")
+    axes.set_title(f"seacap_ca, {x1 - x0:.1f} × {y1 - y0:.1f} µm")
+    axes.legend(handles=[Patch(color=c, alpha=a, label=n) for _, n, c, a in LAYERS], loc="upper left",
+                bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+    print(f"plot: wrote {png}", flush=True)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
