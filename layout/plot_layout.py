@@ -37,16 +37,22 @@ def main(gds, png):
         axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour, edgecolors="none",
                                            alpha=alpha, rasterized=True))
 
-    # port labels on the top cell
-    for label in cell.labels:
-        x, y = label.origin
-        axes.annotate(label.text, (x, y), xytext=(-3, 0), textcoords="offset points", ha="right", va="center",
-                      fontsize=6.5, color="black",
-                      bbox=dict(boxstyle="square,pad=0.1", facecolor="white", edgecolor="none", alpha=0.8))
-        axes.plot([x], [y], marker="s", markersize=2.5, color="black")
-
+    # port labels in a column on the left, spread apart and tied to their pins by leaders
     (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0 - 8, x1 + 2)
+    labels = sorted(cell.labels, key=lambda label: label.origin[1])
+    spacing = (y1 - y0) / 30
+    placed = []
+    for label in labels:
+        placed.append(max(label.origin[1], placed[-1] + spacing) if placed else label.origin[1])
+    shift = max(0.0, placed[-1] - y1) if placed else 0.0
+    column = x0 - 6
+    for label, y in zip(labels, placed):
+        x, y_pin = label.origin
+        axes.plot([column, x], [y - shift, y_pin], color="black", linewidth=0.4)
+        axes.plot([x], [y_pin], marker="s", markersize=2.5, color="black")
+        axes.text(column - 0.5, y - shift, label.text, ha="right", va="center", fontsize=7)
+
+    axes.set_xlim(x0 - 20, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")
     axes.set_xlabel("x (µm)")

@@ -16,7 +16,7 @@ LOAD_W, LOAD_L, LOAD_UNITS = 12.0, 3.0, 2              # XM3, XM4
 OUTPUT_W, OUTPUT_L, OUTPUT_NG = 70.0, 1.0, 10          # XM6
 MIRROR_FINGER_W, MIRROR_L = 0.75, 8.0                  # XM8, XM5, XM7
 BIAS_NG, TAIL_NG, SINK_NG = 1, 4, 19
-SINK_LOWER_NG = 12                                     # XM7 fingers in the bottom row
+SINK_ROW_NG = (8, 8, 3)                                 # XM7 fingers in each mirror row
 CLAMP_W, CLAMP_L = 0.5, 0.13                           # XMPB, XMPD, XMPV
 TAIL_SWITCH_W, TAIL_SWITCH_L = 2.0, 0.13               # XMPT
 SWITCH_L = 0.5                                         # S1, S2, S3
@@ -213,13 +213,15 @@ def switch_row():
 
 
 def mirror_rows():
+    assert sum(SINK_ROW_NG) == SINK_NG
     finger = MIRROR_FINGER_W
-    upper = SINK_NG - SINK_LOWER_NG
-    return ([Tap("ptap1"), nmos("XM7", finger * SINK_LOWER_NG, MIRROR_L, "OUTCA", "IBIAS", "VSS", ng=SINK_LOWER_NG),
-             Tap("ptap1")],
-            [Tap("ptap1"), nmos("XM8", finger * BIAS_NG, MIRROR_L, "IBIAS", "IBIAS", "VSS", ng=BIAS_NG),
-             nmos("XM5", finger * TAIL_NG, MIRROR_L, "TAILD", "IBIAS", "VSS", ng=TAIL_NG),
-             nmos("XM7", finger * upper, MIRROR_L, "OUTCA", "IBIAS", "VSS", ng=upper), Tap("ptap1")])
+    rows = [[Tap("ptap1"), nmos("XM7", finger * ng, MIRROR_L, "OUTCA", "IBIAS", "VSS", ng=ng), Tap("ptap1")]
+            for ng in SINK_ROW_NG[:-1]]
+    rows.append([Tap("ptap1"), nmos("XM8", finger * BIAS_NG, MIRROR_L, "IBIAS", "IBIAS", "VSS", ng=BIAS_NG),
+                 nmos("XM5", finger * TAIL_NG, MIRROR_L, "TAILD", "IBIAS", "VSS", ng=TAIL_NG),
+                 nmos("XM7", finger * SINK_ROW_NG[-1], MIRROR_L, "OUTCA", "IBIAS", "VSS", ng=SINK_ROW_NG[-1]),
+                 Tap("ptap1")])
+    return rows
 
 
 # channel tracks: nets listed first sit nearest the row
@@ -390,10 +392,7 @@ def cf_array(center_x, bottom_y):
 
 def main():
     router = Router()
-    rows = []
-    lower, upper = mirror_rows()
-    for devices in (lower, upper, switch_row(), load_row(), cascode_row(), reset_row(), input_row()):
-        rows.append(devices)
+    rows = mirror_rows() + [switch_row(), load_row(), cascode_row(), reset_row(), input_row()]
 
     # spines on the left
     # F sits outermost with VSS beside it, away from the high-impedance V1
