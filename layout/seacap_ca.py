@@ -73,7 +73,8 @@ def kit_cell(kind, **params):
     text = {key: f"{value:g}u" if isinstance(value, float) else str(value) for key, value in params.items()}
     name = kind + "".join(f"_{key}{value}" for key, value in text.items()).replace(".", "p")
     if name not in kit_cells:
-        # KLayout takes seconds a cell, so keep each one beside the output
+        # KLayout takes seconds a cell, so each one is kept beside the output. Delete
+        # build/gds/kit after a kit update.
         path = OUT.parent / "kit" / f"{name}.gds"
         if not path.exists():
             print(f"layout: making kit cell {name}", flush=True)
@@ -143,7 +144,10 @@ def pmos(name, w, l, drain, gate, source, ng=1):
 
 
 def split(w, units):
-    return snap(w / units)
+    # the PCell leaves out the contacts of a finger that is off the 10 nm grid
+    unit = round(w / units, 2)
+    assert math.isclose(unit * units, w), f"{w} um does not split into {units} units on the 10 nm grid"
+    return unit
 
 
 def common_centroid(units):
@@ -157,11 +161,11 @@ def common_centroid(units):
 def input_row():
     unit = split(INPUT_W, INPUT_UNITS)
     pair = {"A": ("X1", "CTR"), "B": ("X2", "VCM")}
-    devices = [Tap("ptap1"), nmos("XM1D0", unit, INPUT_L, "VSS", "VSS", "VSS")]
+    devices = [Tap("ptap1"), nmos("XMDL", unit, INPUT_L, "VSS", "VSS", "VSS")]
     for letter in common_centroid(INPUT_UNITS):
         drain, gate = pair[letter]
         devices.append(nmos("XM1" if letter == "A" else "XM2", unit, INPUT_L, drain, gate, "TAIL"))
-    devices += [nmos("XM1D1", unit, INPUT_L, "VSS", "VSS", "VSS"), Tap("ptap1")]
+    devices += [nmos("XMDR", unit, INPUT_L, "VSS", "VSS", "VSS"), Tap("ptap1")]
     return devices
 
 
@@ -306,6 +310,7 @@ class Router:
         for net, *_ in self.tracks:
             counts[net] = counts.get(net, 0) + 1
         for net, y, low, high in self.tracks:
+            assert net in self.spine_x or counts[net] == 1, f"{net} has tracks in several channels and no spine"
             if net in self.spine_x and (counts[net] > 1 or net in self.spine_span):
                 x = self.spine_x[net]
                 low, high = min(low, x), max(high, x)
@@ -345,7 +350,7 @@ def stack(x, y, low, high):
 # feedback capacitor array
 
 def cf_array(center_x, bottom_y):
-    """Four CF units in a 2x2 array; returns the CTR drop point and the F bar's left end."""
+    """Four CF units in a 2x2 array; returns the CTR drop height and the F frame's left, right and top."""
     unit = kit_cell("cmim", w=CF_SIDE, l=CF_SIDE)
     gap = 4.0
     margin = 0.6
@@ -394,8 +399,7 @@ def main():
     router = Router()
     rows = mirror_rows() + [switch_row(), load_row(), cascode_row(), reset_row(), input_row()]
 
-    # spines on the left
-    # F sits outermost with VSS beside it, away from the high-impedance V1
+    # spines on the left, F outermost with VSS between it and V1
     left_nets = "F VSS V1 IBIAS D PD PDB TAILD TAIL X1 X2 VCM VDD".split()
     column = 1.0
     for index, net in enumerate(left_nets):
