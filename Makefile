@@ -7,7 +7,7 @@ export TMPDIR = /tmp
 
 .PHONY: all gmid seq benches test curve crossings signoff clean
 
-all: gmid seq benches
+all: gmid seq benches layout
 
 # gm/ID tables at the three corners
 gmid: build/gmid/gmid_tt.csv
