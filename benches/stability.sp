@@ -1,17 +1,22 @@
 * Seacap OTA loop stability
 .include ../circuits/seacap_ca.sp
 .include ../circuits/seacap_sh.sp
+.include ../circuits/seacap_bias.sp
 
 * Each loop is broken at its OTA output, between A on the OTA side and B on the
 * network side. It is built twice, for the voltage and the current injection of
 * Middlebrook's method, so the network still loads the OTA output.
+* Each loop has its own running bias block, because the block has one output for
+* each OTA. The spare output is tied to VSS. CTR carries a bond pad with its ESD
+* protection (CPAD).
 
 * break the PH1 reset loop
 .subckt reset_loop A B VDD VCMREF VPREF VNREF
 RCM VCMREF VCM 100
 RVP VPREF VP 100
 RVN VNREF VN 100
-IBIAS VDD IB 0.5u
+XBIAS VDD 0 0 VDD IBOUT 0 seacap_bias
+VSENSE IBOUT IB 0
 XOTA VDD 0 VCM CTR A IB 0 VDD seacap_ca_ota
 XS1 B CTR VDD 0 VDD 0 seacap_ca_s1
 XS2 F VCM VDD 0 VDD 0 seacap_ca_s2
@@ -24,6 +29,7 @@ CBOT BOT CTR 2.63p
 CBOTBACK BOT CTR 1.32p
 CTRIM CTR 0 0.14p
 CWIRE CTR 0 0.10p
+CPAD CTR 0 1p
 XTRACK SHBP B 0 VDD VDD 0 seacap_sh_switch
 CSHBP SHBP 0 1p
 RSHBP SHBP VCM 1Meg
@@ -34,7 +40,8 @@ RSHBP SHBP VCM 1Meg
 RCM VCMREF VCM 100
 RVP VPREF VP 100
 RVN VNREF VN 100
-IBIAS VDD IB 0.5u
+XBIAS VDD 0 0 VDD IBOUT 0 seacap_bias
+VSENSE IBOUT IB 0
 XOTA VDD 0 VCM CTR A IB 0 VDD seacap_ca_ota
 XS1 B CTR 0 VDD VDD 0 seacap_ca_s1
 XS2 F VCM 0 VDD VDD 0 seacap_ca_s2
@@ -47,6 +54,7 @@ CBOT BOT CTR 2.63p
 CBOTBACK BOT CTR 1.32p
 CTRIM CTR 0 0.14p
 CWIRE CTR 0 0.10p
+CPAD CTR 0 1p
 XTRACK SHBP B VDD 0 VDD 0 seacap_sh_switch
 XCH VCM SHBP cap_cmim w=25.8u l=25.8u
 * Close the loop at DC only, because the summing node has no other DC path.
@@ -56,7 +64,8 @@ LDC B CTR 1T
 * break the S/H hold loop
 .subckt hold_loop A B VDD VCMREF
 RCM VCMREF VCM 100
-IBIAS VDD IB 0.25u
+XBIAS VDD 0 0 VDD 0 IBOUT seacap_bias
+VSENSE IBOUT IB 0
 XOTA VDD 0 VCM SUM A IB 0 VDD seacap_sh_ota
 XCH SUM BP cap_cmim w=25.8u l=25.8u
 XHOLD BP B VDD 0 VDD 0 seacap_sh_switch
@@ -96,6 +105,14 @@ IHZ 0 hn dc 0 ac 1
 
 .control
 set num_threads=1
+
+* read the bias currents, to show that every bias block started
+op
+let ibias_reset_ua = 1e6 * v.xrv.vsense#branch
+let ibias_hold_ua = 1e6 * v.xhv.vsense#branch
+echo "ibias_reset_ua = $&ibias_reset_ua"
+echo "ibias_hold_ua = $&ibias_hold_ua"
+
 save ra1 rb1 ta1 tb1 ha1 hb1 vra#branch vrb#branch vta#branch vtb#branch vha#branch vhb#branch
 ac dec 40 10 1G
 

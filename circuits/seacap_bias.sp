@@ -6,7 +6,7 @@ XPA NG PG SA VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPB PG PG SB VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ gm/ID 19, L 2u, core 0.25 uA
 XNA NG NG VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ gm/ID 25, L 2u, core 0.25 uA
 XNB PG NG RS VSS sg13_lv_nmos w=16u l=2u ng=8 as=2.72p ad=2.72p ps=21.4u pd=21.4u      $ gm/ID 31, L 2u, K = 8, core 0.25 uA
-XR RS RB VSS rppd w=0.5u l=610u b=0                                                     $ 160 kOhm sets I = n UT ln(K) / R
+XR RS RB VSS rppd w=0.5u l=610u b=0                                                     $ 310 kOhm at tt (279 to 341 kOhm over res corners), sets I = n UT ln(K) / R
 
 * output mirrors
 XOCA IBCA PG CA VDD sg13_lv_pmos w=4u l=2u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u    $ gm/ID 19, L 2u, IBCA 0.5 uA
