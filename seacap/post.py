@@ -18,10 +18,14 @@ FULL_SCALE_FF = 350.0
 # band of the wake-up time in V
 WAKEUP_BAND_V = 2e-3
 
+# COUNT that the pdpulse bench programs
+PDPULSE_COUNT = 6
+
 COLUMNS = {
     "transfer": ["clk", "out", "dcff"],
     "wakeup": ["clk", "out", "pd", "ready"],
     "trim": ["clk", "out", "dcff", "trim_sign", *(f"trim{bit}" for bit in range(7))],
+    "pdpulse": ["clk", "pd", "ready", "hold"],
 }
 
 
@@ -106,6 +110,78 @@ def readiness(time, vectors, release):
         "clocks": int(np.sum((edges > release) & (edges <= rise))),
         "falls": int(np.sum(falls > rise)),
     }
+
+
+def power_down_pulses(time, pd):
+    """The power-down release and the (start, end) of each later PD pulse, at half swing.
+
+    PD must start high, fall once for the release, and then rise and fall once for each pulse.
+    """
+    threshold = (pd.max() + pd.min()) / 2
+    if pd[0] <= threshold:
+        raise measure.MeasurementError("PD must be high at the start of the record")
+    rises = measure.crossings(time, pd, threshold, +1)
+    falls = measure.crossings(time, pd, threshold, -1)
+    if falls.size != rises.size + 1 or np.any(rises <= falls[:-1]) or np.any(falls[1:] <= rises):
+        raise measure.MeasurementError(f"PD must be released and then pulsed, found {rises.size} rises and {falls.size} falls")
+    if rises.size == 0:
+        raise measure.MeasurementError("PD has no pulse after its release")
+    return falls[0], list(zip(rises, falls[1:]))
+
+
+def sample_before(time, signal, moment):
+    """The last sample of the signal at or before a moment, unmixed with the one after."""
+    index = np.searchsorted(time, moment, side="right") - 1
+    if index < 0:
+        raise measure.MeasurementError(f"{moment:.3e} s lies before the record")
+    return signal[index]
+
+
+def pdpulse(time, vectors, count=PDPULSE_COUNT):
+    clock, ready, hold = vectors["clk"], vectors["ready"], vectors["hold"]
+    threshold = (clock.max() + clock.min()) / 2
+    _, pulses = power_down_pulses(time, vectors["pd"])
+    clock_rises = measure.crossings(time, clock, threshold, +1)
+    ready_rises = measure.crossings(time, ready, threshold, +1)
+    ready_falls = measure.crossings(time, ready, threshold, -1)
+    if sample_before(time, ready, pulses[0][0]) <= threshold:
+        raise measure.MeasurementError("READY is not high before the first pulse")
+
+    wrong = 0
+    for index, (start, end) in enumerate(pulses):
+        stop = pulses[index + 1][0] if index + 1 < len(pulses) else time[-1]
+        clocks_after = int(np.sum((clock_rises > end) & (clock_rises <= stop)))
+        if clocks_after < count:
+            raise measure.MeasurementError(f"pulse {index + 1} is followed by {clocks_after} clock rises, fewer than COUNT")
+        phase = "PH1" if measure.value_at(time, clock, start)[0] > threshold else "PH2"
+        faults = []
+
+        # READY falls during the pulse and comes back after COUNT clock rises
+        if sample_before(time, ready, start) <= threshold:
+            low_from = start
+        else:
+            falls = ready_falls[(ready_falls >= start) & (ready_falls <= end)]
+            low_from = falls[0] if falls.size else None
+        if low_from is None:
+            faults.append("READY did not fall")
+        else:
+            back = ready_rises[(ready_rises > low_from) & (ready_rises < stop)]
+            if back.size == 0:
+                faults.append("READY did not come back")
+            else:
+                clocks = int(np.sum((clock_rises > end) & (clock_rises <= back[0])))
+                if clocks < count:
+                    faults.append(f"READY back after {clocks} clock rises")
+
+        # HOLD low before the pulse and high again after it
+        after = (time >= end) & (time < stop)
+        if sample_before(time, hold, start) > threshold or not np.any(hold[after] > threshold):
+            faults.append("HOLD not re-asserted")
+
+        wrong += len(faults)
+        print(f"pdpulse: pulse {index + 1}, {(end - start) * 1e9:.1f} ns in {phase} at {start * 1e6:.3f} us: "
+              + (", ".join(faults) if faults else "reset"), flush=True)
+    return {"wrong_outcomes": wrong}
 
 
 def trim_code(sign, bits):

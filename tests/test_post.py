@@ -280,3 +280,107 @@ def test_main_fails_on_missing_columns(tmp_path):
     time, vectors = transfer_record(0.71e-3)
     write_record(tmp_path / "transfer.txt", time, vectors, ["clk", "out"])
     assert post.main(["transfer", "--dir", str(tmp_path)]) == 1
+
+
+# PD pulses: 20 ns in PH1 and PH2, then 50 ns in PH1 and PH2, as in the pdpulse bench
+PULSES = [(0.5e-6 + 6 * PERIOD + 1e-6, 20e-9), (0.5e-6 + 12.5 * PERIOD + 1e-6, 20e-9),
+          (0.5e-6 + 18 * PERIOD + 1e-6, 50e-9), (0.5e-6 + 24.5 * PERIOD + 1e-6, 50e-9)]
+STOP = 0.5e-6 + 30 * PERIOD + 1e-6
+
+
+def clock_rise_after(moment, rises):
+    """The moment of the given count of CLK rises after a moment."""
+    return 0.5e-6 + (np.floor((moment - 0.5e-6) / PERIOD) + rises) * PERIOD
+
+
+def pdpulse_record(ready_clocks=(6, 6, 6, 6), ready_stays=(), hold_missing=()):
+    """A sequencer that resets on each pulse: READY falls 2 ns into it and rises 5 ns after the given CLK rise
+    after its end, HOLD rises 3 ns into it and falls 5 ns after the 4th CLK rise after its end."""
+    time = np.arange(0, STOP, 5e-9)
+    pd = np.where(time < 1e-6, 1.2, 0.0)
+    ready = np.where(time >= clock_rise_after(1e-6, 6) + 5e-9, 1.2, 0.0)
+    hold = np.where(time < clock_rise_after(1e-6, 4) + 5e-9, 1.2, 0.0)
+    for index, (start, width) in enumerate(PULSES):
+        end = start + width
+        pd = np.where((time >= start) & (time < end), 1.2, pd)
+        if index not in ready_stays:
+            ready = np.where((time >= start + 2e-9) & (time < clock_rise_after(end, ready_clocks[index]) + 5e-9), 0.0, ready)
+        if index not in hold_missing:
+            hold = np.where((time >= start + 3e-9) & (time < clock_rise_after(end, 4) + 5e-9), 1.2, hold)
+    return time, {"clk": clock(time), "pd": pd, "ready": ready, "hold": hold}
+
+
+def test_pdpulse_correct_resets():
+    time, vectors = pdpulse_record()
+    assert post.pdpulse(time, vectors)["wrong_outcomes"] == 0
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_pdpulse_ready_high_through_a_pulse(index):
+    assert post.pdpulse(*pdpulse_record(ready_stays=(index,)))["wrong_outcomes"] == 1
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_pdpulse_hold_not_reasserted(index):
+    assert post.pdpulse(*pdpulse_record(hold_missing=(index,)))["wrong_outcomes"] == 1
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_pdpulse_ready_one_clock_early(index):
+    clocks = [6] * 4
+    clocks[index] = 5
+    assert post.pdpulse(*pdpulse_record(ready_clocks=clocks))["wrong_outcomes"] == 1
+
+
+def test_pdpulse_ready_late_or_missing():
+    # a READY one clock late is still back before the next pulse, but not before the end of the record
+    assert post.pdpulse(*pdpulse_record(ready_clocks=(7, 6, 6, 6)))["wrong_outcomes"] == 1
+    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 6, 7)))["wrong_outcomes"] == 1
+    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 6, 40)))["wrong_outcomes"] == 1
+
+
+@pytest.mark.parametrize("first, last", [(0, 3), (3, 0)])
+def test_pdpulse_unequal_pulses_in_both_orders(first, last):
+    # two faults on one pulse and one on another add up wherever they sit
+    clocks = [6] * 4
+    clocks[last] = 0
+    figures = post.pdpulse(*pdpulse_record(ready_clocks=clocks, ready_stays=(first,), hold_missing=(first,)))
+    assert figures["wrong_outcomes"] == 3
+
+
+def test_pdpulse_needs_ready_before_the_first_pulse():
+    time, vectors = pdpulse_record()
+    vectors["ready"] = np.where(time < PULSES[0][0] + 1e-6, 0.0, vectors["ready"])
+    with pytest.raises(measure.MeasurementError):
+        post.pdpulse(time, vectors)
+
+
+def test_pdpulse_needs_pulses_after_a_release():
+    time, vectors = pdpulse_record()
+    vectors["pd"] = 1.2 - vectors["pd"]
+    with pytest.raises(measure.MeasurementError):
+        post.pdpulse(time, vectors)
+    vectors["pd"] = np.where(time < 1e-6, 1.2, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        post.pdpulse(time, vectors)
+
+
+def test_pdpulse_record_cut_short_fails():
+    # the last window must hold COUNT clock rises
+    time, vectors = pdpulse_record()
+    keep = time < clock_rise_after(PULSES[3][0], 5) + 1e-6
+    with pytest.raises(measure.MeasurementError):
+        post.pdpulse(time[keep], {name: values[keep] for name, values in vectors.items()})
+
+
+def test_main_prints_pdpulse(tmp_path, capsys):
+    time, vectors = pdpulse_record(hold_missing=(1,))
+    write_record(tmp_path / "pdpulse.txt", time, vectors, post.COLUMNS["pdpulse"])
+    assert post.main(["pdpulse", "--dir", str(tmp_path)]) == 0
+    assert "wrong_outcomes = 1" in capsys.readouterr().out
+
+
+def test_main_pdpulse_fails_on_a_missing_or_garbled_file(tmp_path):
+    assert post.main(["pdpulse", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "pdpulse.txt").write_text("0 1.2 0 1.2 0 0 0 1.2\n1e-9 1.2 1e-9 garbled 1e-9 0 1e-9 1.2\n")
+    assert post.main(["pdpulse", "--dir", str(tmp_path)]) == 1
