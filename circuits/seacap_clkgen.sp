@@ -48,7 +48,7 @@ XP2 P C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u p
 * reset release delay, restarted by PD
 * PD empties the capacitor directly, not through the resistor, so a power-down pulse of any
 * width asserts the reset at once and the release always waits out the whole delay.
-.subckt clkgen_release A PD Y VDD VSS rl=500u
+.subckt clkgen_release A PD Y VDD VSS rl=560u
 XR A C VSS rhigh w=0.5u l={rl} b=0                                                          $ delay resistor
 XC C VSS cap_cmim w=5u l=5u                                                                  $ delay capacitor, about 40 fF
 XCLEAR C PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u     $ clear, L min, off when active

@@ -113,7 +113,7 @@ def readiness(time, vectors, release):
 
 
 def power_down_pulses(time, pd):
-    """The power-down release and the (start, end) of each later PD pulse, at half swing.
+    """The (start, end) of each PD pulse after the power-down release, at half swing.
 
     PD must start high, fall once for the release, and then rise and fall once for each pulse.
     """
@@ -126,7 +126,7 @@ def power_down_pulses(time, pd):
         raise measure.MeasurementError(f"PD must be released and then pulsed, found {rises.size} rises and {falls.size} falls")
     if rises.size == 0:
         raise measure.MeasurementError("PD has no pulse after its release")
-    return falls[0], list(zip(rises, falls[1:]))
+    return list(zip(rises, falls[1:]))
 
 
 def sample_before(time, signal, moment):
@@ -140,7 +140,7 @@ def sample_before(time, signal, moment):
 def pdpulse(time, vectors, count=PDPULSE_COUNT):
     clock, ready, hold = vectors["clk"], vectors["ready"], vectors["hold"]
     threshold = (clock.max() + clock.min()) / 2
-    _, pulses = power_down_pulses(time, vectors["pd"])
+    pulses = power_down_pulses(time, vectors["pd"])
     clock_rises = measure.crossings(time, clock, threshold, +1)
     ready_rises = measure.crossings(time, ready, threshold, +1)
     ready_falls = measure.crossings(time, ready, threshold, -1)
