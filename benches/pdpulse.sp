@@ -56,12 +56,6 @@ Cready ready 0 50f
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(hold)
-
-* integrate with the trapezoidal rule
-* With gear, ngspice stopped with a time step too small at the sequencer's reset release after
-* the first pulse at ss_cold, at a clock edge at ff_hot, and at the first release once the
-* release delay was 10 % longer.
-option method=trap
 tran 10n 235.875u 0 10n
 wrdata pdpulse.txt v(clk) v(pd) v(ready) v(hold)
 .endc
