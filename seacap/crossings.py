@@ -36,17 +36,15 @@ def rows_of(log):
     return rows
 
 
-def run_crossing(name, corner, setting, cores):
-    """Run the benches at one crossing and return signoff's exit code and its log."""
+def start_crossing(name, corner, setting, cores):
+    """Start the benches at one crossing; signoff's output goes to crossing.log in its folder."""
     out = ROOT / "build" / "crossings" / name
+    out.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", "signoff/seacap.toml", *BENCHES, "--corner", corner, "--at", setting,
                "--out", str(out.relative_to(ROOT)), "-j", str(cores)]
     print(f"crossings: {name}: {' '.join(command)}", flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "crossing.log").write_text(log)
-    return done.returncode, log
+    log = open(out / "crossing.log", "w")
+    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), out / "crossing.log"
 
 
 def table(results, commit):
@@ -91,7 +89,7 @@ def problems_of(code, log, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cores", type=int, default=max(1, (os.cpu_count() or 2) // 2), help="cores for each crossing")
+    parser.add_argument("--cores", type=int, default=max(1, (os.cpu_count() or 2) // 4), help="cores for each crossing, which run side by side")
     parser.add_argument("--out", default="doc/crossings.rst", help="table to write")
     options = parser.parse_args(argv)
 
@@ -103,10 +101,13 @@ def main(argv=None):
         commit += " with uncommitted changes"
 
     started = datetime.datetime.now()
+    runs = [(name, conditions, *start_crossing(name, corner, setting, options.cores))
+            for name, corner, setting, conditions in CROSSINGS]
     results = []
     failed = False
-    for name, corner, setting, conditions in CROSSINGS:
-        code, log = run_crossing(name, corner, setting, options.cores)
+    for name, conditions, process, log_path in runs:
+        code = process.wait()
+        log = log_path.read_text()
         rows = rows_of(log)
         problems = problems_of(code, log, rows)
         failed |= bool(problems) or any(not verdict.startswith("met") for _, verdict, _ in rows)
