@@ -37,14 +37,16 @@ def rows_of(log):
 
 
 def start_crossing(name, corner, setting, cores):
-    """Start the benches at one crossing; signoff's output goes to crossing.log in its folder."""
+    """Start the benches at one crossing; signoff's output goes to NAME.log beside its folder."""
+    # signoff empties its folder and refuses one with files of others in it, so the log stays beside it
     out = ROOT / "build" / "crossings" / name
-    out.mkdir(parents=True, exist_ok=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", "signoff/seacap.toml", *BENCHES, "--corner", corner, "--at", setting,
                "--out", str(out.relative_to(ROOT)), "-j", str(cores)]
     print(f"crossings: {name}: {' '.join(command)}", flush=True)
-    log = open(out / "crossing.log", "w")
-    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), out / "crossing.log"
+    log_path = out.parent / f"{name}.log"
+    with open(log_path, "w") as log:
+        return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), log_path
 
 
 def table(results, commit):
