@@ -22,10 +22,10 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 10n 43.6u 0 5n
-* read 20 ns before CLK falls in period 5, which holds the first conversion after HOLD
-meas tran held find v(out) at=43.4488u
-meas tran reference find v(vcm) at=43.4488u
+tran 10n 27.975u 0 5n
+* read 20 ns before CLK falls in period 3, which holds the first conversion after HOLD
+meas tran held find v(out) at=27.8238u
+meas tran reference find v(vcm) at=27.8238u
 let output_mv = 1000 * (held - reference)
 echo "output_mv = $&output_mv"
 .endc

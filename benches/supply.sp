@@ -22,10 +22,10 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 10n 55.3u 0 5n
+tran 10n 39.675u 0 5n
 
-* average over periods 5 and 6, the first conversions after HOLD
-meas tran supply avg i(vdd) from=39.5625u to=55.1875u
+* average over periods 3 and 4, the first conversions after HOLD
+meas tran supply avg i(vdd) from=23.9375u to=39.5625u
 let active_ua = -1e6 * supply
 echo "active_ua = $&active_ua"
 .endc

@@ -11,9 +11,9 @@ VCOUNT0 count0 0 0
 
 * dC levels of one conversion each, changed 100 ns after CLK rises
 * The first level also covers the two conversions after HOLD falls.
-VDC dcff 0 PWL(0 -350 47.4750u -350 47.5250u -262.5 55.2875u -262.5 55.3375u -175 63.1000u -175 63.1500u -87.5
-+ 70.9125u -87.5 70.9625u 0 78.7250u 0 78.7750u 87.5 86.5375u 87.5 86.5875u 175 94.3500u 175 94.4000u 262.5
-+ 102.1625u 262.5 102.2125u 350)
+VDC dcff 0 PWL(0 -350 31.8500u -350 31.9000u -262.5 39.6625u -262.5 39.7125u -175 47.4750u -175 47.5250u -87.5
++ 55.2875u -87.5 55.3375u 0 63.1000u 0 63.1500u 87.5 70.9125u 87.5 70.9625u 175 78.7250u 175 78.7750u 262.5
++ 86.5375u 262.5 86.5875u 350)
 
 * trim code 0
 VTRIMSIGN trim_sign 0 0
@@ -28,7 +28,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff)
-tran 10n 113.9u 0 5n
+tran 10n 98.275u 0 5n
 wrdata transfer.txt v(clk) v(out) v(dcff)
 .endc
 .end

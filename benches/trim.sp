@@ -16,7 +16,7 @@ VCOUNT0 count0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10n 184.3u 0 5n
+tran 10n 168.675u 0 5n
 wrdata trim.txt v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end

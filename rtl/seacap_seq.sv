@@ -8,7 +8,7 @@ module seacap_seq (
     output logic       READY
 );
 
-    localparam logic [3:0] HOLD_EDGES = 4'd4;
+    localparam logic [3:0] HOLD_EDGES = 4'd2;
     localparam logic [3:0] MIN_COUNT  = 4'd6;
 
     logic [3:0] edges;

@@ -16,8 +16,8 @@ FIRST_RISE_S = 0.5e-6
 CHANGE_AFTER_RISE_S = 0.1e-6
 RAMP_S = 50e-9
 
-# first change after the wake-up, on the seventh CLK rise
-FIRST_PERIOD = 6
+# first change after the wake-up, on the fifth CLK rise
+FIRST_PERIOD = 4
 
 # dC of the sensitivity level at code 0, in fF
 SENSITIVITY_FF = 175
