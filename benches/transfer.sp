@@ -3,7 +3,7 @@
 .include macro_fixture.sp
 .param tpd=1u
 
-* ready count of 8 clocks
+* ready count of 8 clocks, which a reversed bus would read as 1 and so as 6
 VCOUNT3 count3 0 {vdd}
 VCOUNT2 count2 0 0
 VCOUNT1 count1 0 0
@@ -27,8 +27,8 @@ VTRIM0 trim0 0 0
 
 .control
 set num_threads=1
-save v(clk) v(out) v(dcff)
+save v(clk) v(out) v(dcff) v(pd) v(ready)
 tran 10n 98.275u 0 5n
-wrdata transfer.txt v(clk) v(out) v(dcff)
+wrdata transfer.txt v(clk) v(out) v(dcff) v(pd) v(ready)
 .endc
 .end

@@ -19,7 +19,7 @@ FULL_SCALE_FF = 350.0
 WAKEUP_BAND_V = 2e-3
 
 COLUMNS = {
-    "transfer": ["clk", "out", "dcff"],
+    "transfer": ["clk", "out", "dcff", "pd", "ready"],
     "wakeup": ["clk", "out", "pd", "ready"],
     "trim": ["clk", "out", "dcff", "trim_sign", *(f"trim{bit}" for bit in range(7))],
 }
@@ -57,15 +57,28 @@ def transfer(time, vectors):
         raise measure.MeasurementError(f"the levels span {x.min():g} to {x.max():g} fF, short of full scale (+-{FULL_SCALE_FF:g} fF)")
     slope, _ = measure.fit_line(x, y)
     print(f"transfer: {len(x)} levels from {x.min():g} to {x.max():g} fF", flush=True)
-    return {"sensitivity_mv_per_ff": slope * 1e3, "nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF)}
+
+    # READY with a count whose reversed bus gives another count
+    ready = readiness(time, vectors, power_down_release(time, vectors))
+    print(f"transfer: READY rose at clock edge {ready['clocks']}", flush=True)
+    return {
+        "sensitivity_mv_per_ff": slope * 1e3,
+        "nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF),
+        "ready_clocks": ready["clocks"],
+    }
 
 
-def wakeup(time, vectors):
+def power_down_release(time, vectors):
+    """The moment PD falls, which must happen exactly once in the record."""
     pd = vectors["pd"]
     releases = measure.crossings(time, pd, (pd.max() + pd.min()) / 2, -1)
     if releases.size != 1:
-        raise measure.MeasurementError(f"the wake-up needs exactly one power-down release, found {releases.size}")
-    release = releases[0]
+        raise measure.MeasurementError(f"the record needs exactly one power-down release, found {releases.size}")
+    return releases[0]
+
+
+def wakeup(time, vectors):
+    release = power_down_release(time, vectors)
     moments, held, _ = reads(time, vectors)
     after = moments > release
     settled = measure.settling_time(moments[after], held[after], WAKEUP_BAND_V)

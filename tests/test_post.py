@@ -25,12 +25,15 @@ def held_output(time, imbalance, sensitivity, bend=0.0):
     return VCM + sensitivity * taken + bend * (taken / 350) ** 2
 
 
-def transfer_record(sensitivity, bend=0.0):
+def transfer_record(sensitivity, bend=0.0, ready_edge=8):
+    """Nine dC levels after PD release at 1 us, with READY rising 5 ns after the given CLK rise."""
     time = np.arange(0, 192.2e-6, 5e-9)
     steps = [0.5e-6 + (6 + 2 * level) * PERIOD + 0.1e-6 for level in range(1, 9)]
     imbalance = schedule(time, steps, np.linspace(-350, 350, 9))
     output = held_output(time, imbalance, sensitivity, bend)
-    return time, {"clk": clock(time), "out": output, "dcff": imbalance}
+    pd = np.where(time < 1e-6, 1.2, 0.0)
+    ready = np.where(time >= 0.5e-6 + ready_edge * PERIOD + 5e-9, 1.2, 0.0)
+    return time, {"clk": clock(time), "out": output, "dcff": imbalance, "pd": pd, "ready": ready}
 
 
 def test_transfer_gives_the_sensitivity():
@@ -74,6 +77,39 @@ def test_transfer_cut_short_fails():
 def test_transfer_needs_three_levels():
     time = np.arange(0, 60e-6, 5e-9)
     vectors = {"clk": clock(time), "out": np.full(time.size, VCM), "dcff": np.zeros(time.size)}
+    with pytest.raises(measure.MeasurementError):
+        post.transfer(time, vectors)
+
+
+def test_transfer_counts_ready_at_the_programmed_count():
+    print("post: transfer READY at the 8th CLK rise", flush=True)
+    assert post.transfer(*transfer_record(0.71e-3))["ready_clocks"] == 8
+
+
+def test_transfer_reports_a_reversed_count_bus():
+    # COUNT = 8 read backwards is 1, which the sequencer takes as 6
+    print("post: transfer READY at the 6th CLK rise", flush=True)
+    assert post.transfer(*transfer_record(0.71e-3, ready_edge=6))["ready_clocks"] == 6
+    assert post.transfer(*transfer_record(0.71e-3, ready_edge=9))["ready_clocks"] == 9
+
+
+def test_transfer_ready_that_never_rises_fails():
+    time, vectors = transfer_record(0.71e-3)
+    vectors["ready"] = np.zeros(time.size)
+    with pytest.raises(measure.MeasurementError):
+        post.transfer(time, vectors)
+
+
+def test_transfer_ready_high_at_release_fails():
+    time, vectors = transfer_record(0.71e-3)
+    vectors["ready"] = 1.2 - vectors["ready"]
+    with pytest.raises(measure.MeasurementError):
+        post.transfer(time, vectors)
+
+
+def test_transfer_without_a_release_fails():
+    time, vectors = transfer_record(0.71e-3)
+    vectors["pd"] = np.zeros(time.size)
     with pytest.raises(measure.MeasurementError):
         post.transfer(time, vectors)
 
@@ -265,6 +301,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert post.main(["transfer", "--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "sensitivity_mv_per_ff = 0.71" in printed
+    assert "ready_clocks = 8" in printed
 
 
 def test_main_fails_on_a_missing_file(tmp_path):
@@ -273,6 +310,20 @@ def test_main_fails_on_a_missing_file(tmp_path):
 
 def test_main_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "transfer.txt").write_text("0 1 0 1 0 1\n1e-9 1 1e-9 nonsense 1e-9 2\n")
+    assert post.main(["transfer", "--dir", str(tmp_path)]) == 1
+
+
+def test_main_fails_on_a_transfer_record_without_ready(tmp_path):
+    # a bench that saved the old three vectors
+    time, vectors = transfer_record(0.71e-3)
+    write_record(tmp_path / "transfer.txt", time, vectors, ["clk", "out", "dcff"])
+    assert post.main(["transfer", "--dir", str(tmp_path)]) == 1
+
+
+def test_main_fails_on_a_garbled_ready(tmp_path):
+    time, vectors = transfer_record(0.71e-3)
+    vectors["ready"] = np.full(time.size, np.nan)
+    write_record(tmp_path / "transfer.txt", time, vectors, post.COLUMNS["transfer"])
     assert post.main(["transfer", "--dir", str(tmp_path)]) == 1
 
 
