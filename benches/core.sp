@@ -5,28 +5,10 @@
 .include ../circuits/seacap_trim.sp
 .include ../circuits/seacap_sh.sp
 .include ../circuits/seacap_wires.sp
-.include sensor_fixture.sp
 .param period=7.8125u tclk=0.5u tpd=1u
 .param vcm={(vp+vn)/2}
-
-* supply
-VDD vdd 0 {vdd}
-
-* references through 100 ohm
-VVP vpsource 0 {vp}
-RVP vpsource vp 100
-VVN vnsource 0 {vn}
-RVN vnsource vn 100
-VVCM vcmsource 0 {vcm}
-RVCM vcmsource vcm 100
-
-* clock with 2 ns edges through 1 kohm
-VCLK clksource 0 PULSE(0 {vdd} {tclk} 2n 2n {period/2-2n} {period})
-RCLK clksource clk 1k
-
-* power-down, released at tpd
-VPD pdsource 0 PWL(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
-RPD pdsource pd 1k
+.include sources_fixture.sp
+.include sensor_fixture.sp
 
 * bias and clocks, HOLD low and the sequencer left out
 Xbias vdd 0 pd pdb ibca ibsh seacap_bias
