@@ -5,7 +5,7 @@ YOSYS ?= yosys
 CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 export TMPDIR = /tmp
 
-.PHONY: all gmid seq benches test curve crossings signoff clean
+.PHONY: all gmid seq benches test curve crossings bench-times signoff clean
 
 all: gmid seq benches layout
 
@@ -43,9 +43,14 @@ curve: seq
 crossings: seq
 	$(PYTHON) -m seacap.crossings
 
+# run time of each bench in the last sign-off
+bench-times:
+	$(PYTHON) -m seacap.benchtime build/signoff/seacap/spec build/signoff/seacap_ca/spec
+
 # the project's sign-off
 signoff: all
 	signoff run signoff/seacap.toml
+	signoff run signoff/seacap_ca.toml
 
 clean:
 	rm -rf build
