@@ -103,6 +103,27 @@ It adds nothing to the header's own off current, which was already budgeted.
 The NAND that sensed VDDL switched on the slowly ramping supply and stopped ngspice in the same way.
 RSTSEQ is now an RC delay of PD release, which outlasts the VDDL ramp by at least 33 ns at every corner (clock generator bench).
 
+**A short PD pulse did not reset the sequencer.**
+The sequencer reset was asserted only once the capacitor of its release delay had charged through the delay resistor, about 52 ns after PD rose.
+A 20 ns pulse therefore never reset the sequencer, and a 50 ns pulse collapsed VDDL while the reset was still low, so the flip-flops came back in an unknown state.
+An NMOS gated by PD now empties the delay capacitor directly, so the reset is asserted at once and the whole delay restarts after every pulse.
+
+**RSTSEQ was left above a discharged VDDL.**
+Once the reset was asserted before VDDL fell, the PMOS of its driver stopped conducting below its threshold, and RSTSEQ stayed 0.19 V above VDDL, which the clock generator bench read as an unparked output.
+An NMOS gated by PD now ties RSTSEQ to VDDL in power-down.
+
+**The new release came 8 ns earlier.**
+The restartable delay drives its resistor straight from PDB, without the input inverter of the old delay, so the reset was released 8 ns earlier and its margin after VDDL at tt fell from 30.7 to 22.4 ns.
+The delay resistor is now 560 um long, which gives 34 ns at tt (clock generator bench).
+
+**ngspice stops in the PD pulse bench at ss_cold and ff_hot.**
+At ss_cold the run stops with "timestep too small" 48.52 us into the record, as the reset is released after the first pulse, and at ff_hot at the CLK rise 78.6 us into the record.
+At tt every pulse is handled.
+Gear and trapezoidal integration, steps of 5 to 40 ns, gmin of 1e-12, rshunt, reltol of 1e-3, abstol and chgtol of 1e-14 all still stopped (hand runs of the bench's deck).
+A 2.6 us deck with one pulse reproduces the stop at ss_cold in about a minute, and the stop goes away with the bias block removed or with its rppd resistor replaced by an ideal one, and moves with the release delay.
+In a run with every node saved, the stop falls where the release receiver switches while the bias start-up node X passes 0.375 V, the moment the start-up devices turn on, in both stops examined, so two steep events coincide.
+The cause is not yet found, and the row stands in signoff/pending at those two corners.
+
 Summing node
 ------------
 
@@ -137,7 +158,21 @@ Sequencer
 **36 cells for the first RTL.**
 A saturating counter with a magnitude compare took 36 cells.
 The counter now stops when READY rises and compares for equality, and ``opt_merge`` before ``abc`` shares one reset inverter among the flip-flops.
-The netlist has 27 cells, six of them flip-flops.
+The netlist had 27 cells, six of them flip-flops, and has 28 since HOLD was cut to two clocks.
+
+Sign-off run time
+-----------------
+
+**Four HOLD clocks cost little CPU.**
+The clocks of HOLD are PH1 alone, which costs about 3.7 s of CPU a microsecond against 8 to 10 s while converting.
+HOLD now keeps PH1 for two clocks, which cut an offset sample from 303 to 245 s with the offset moving from 0.1546 to 0.1543 mV at tt, and shortened the wake-up by 15.6 us, but left the trim and transfer benches within their run-to-run spread of about 5 % (hand runs with ``signoff sim`` at each corner).
+
+**The 5 ns step cap only bounds the least step.**
+ngspice takes its least time step as 1e-11 of the largest, so a 5 ns cap lets the step fall to 5e-20 s, and some clock edges need steps near 1e-19 s.
+A 50 ns cap ran the offset bench at tt 28 % faster with 100 ohm references, but stopped at 12.2 us once the references had their decoupling.
+A 200 ns cap, chgtol of 1e-14 and reltol of 3e-4 each stopped at tt, every time naming node vp.
+Without the sequencer the core bench ran 52 % faster at tt with the default chgtol and the 10 ns print step as its only cap, within 0.02 mV of the same reads (hand runs of its deck), but the whole circuit with the default chgtol stopped 77 ns after PD release, as the sequencer's cells start on VDDL.
+The cap and the solver options are therefore unchanged, and the sign-off stays above its time budget (README).
 
 Bench fixture
 -------------

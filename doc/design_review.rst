@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
-The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), and the cases of a second review of the plan that held (F12 and F13), with the fix now in the circuit and the run that covers it.
-Figures come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit 8b0d4c4, unless the entry names a hand run.
+The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), the cases of a second review of the plan that held (F12 and F13), and the findings of a review of the landed circuit (R1 to R7), with the fix now in the circuit and the run that covers it.
+Figures of F1 to F13 come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit 8b0d4c4, unless the entry names a hand run.
+Figures of R1 to R7 come from the runs that each entry names.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +80,38 @@ Figures come from the schematic with estimated wire loads, from ``signoff run si
      - Trim rows with a dead or swapped bit: the unit row read only the step from code 0 to 1 and the range row only full scale, so a dead bit 4 (range 119 fF at tt), swapped bits 4 and 5, or a dead bit 0 (0 fF) all passed (second review of the plan).
      - The trim bench holds each magnitude bit alone and full scale, for both signs. Each carry step (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) is the bit's weight less the weights below it, which a bench over both codes of every carry matched within 0.008 fF. trim_unit takes the largest absolute carry step, and the project's row trim_monotonic counts carry steps that do not move with the code (none allowed).
      - trim bench at every corner: largest carry step 1.076, 1.176 and 0.979 fF and no step of the wrong sign at tt, ss_cold and ff_hot; tests/test_post.py plants a dead bit 4, a dead bit 0, swapped bits 4 and 5 and a swapped sign on synthetic records, and each makes a figure fail
+   * - R1
+     - high
+     - A PD pulse shorter than the RC delays of the sequencer reset (about 52 ns) and of the VDDL header (about 26 ns) left HOLD and READY unreset: after 20 ns READY was high again 1 ns after PD fell, and after 50 ns VDDL collapsed and the flip-flops came back in an unknown state with HOLD never re-asserted.
+     - PD now empties the capacitor of the reset release delay through an NMOS of its own, so RSTSEQ is asserted within about 3 ns of PD rising, and after every pulse the release waits out the whole delay (34, 42 and 23 ns after VDDL is back at tt, ss_cold and ff_hot, clock generator bench). An NMOS ties RSTSEQ to VDDL in power-down. READY falls with PD through its clamp. PD pulses must be at least 20 ns wide, the shortest simulated.
+     - pdpulse bench (clock generator, sequencer and bias on transistors, COUNT = 6, pulses of 20 and 50 ns in PH1 and in PH2 after READY) and the project's row pd_pulse_reset: RESULT_R1. At ss_cold and ff_hot ngspice stops before the end, so the row stands in signoff/pending.
+   * - R2
+     - high
+     - The stability bench fed both OTAs from ideal 0.5 and 0.25 uA at every corner, while the bias gives 0.70 uA at ff_hot and 0.35 uA at ss_cold, and no bench put a bond pad's capacitance on CTR.
+     - Each loop of the stability bench now runs its own bias block, and CTR carries 1 pF to ground, the pad and ESD load that the ports table allows. No compensation change was needed.
+     - stability bench at every corner: RESULT_R2
+   * - R3
+     - medium
+     - The wake-up bench programs COUNT = 6 (0110), which reads the same with the bus reversed, so a reversed COUNT bus passed every row.
+     - The transfer bench, which programs COUNT = 8 (a reversed bus reads 1, which acts as 6), counts the CLK rises to READY, and the project's row transfer_ready_count asks for exactly 8.
+     - transfer bench at every corner: RESULT_R3; tests/test_post.py plants READY at the sixth rise
+   * - R4
+     - low
+     - In power-down D is pulled to VDD, which turns the cascodes on, so each OTA input branch held only its tail as an off device.
+     - Each OTA has a minimum-length NMOS tail switch between the input pair and the tail mirror, gated by PDB (2 um in the charge amplifier, 1 um in the S/H, 2 mV and 1 mV of drop), so each input branch holds two off devices.
+     - powerdown bench at every corner and at -20 and 85 C: RESULT_R4
+   * - R5
+     - low
+     - At PD release the charge amplifier's first-stage output V1 rises 0.4 V above VDD for about 120 ns at ff_hot, and the node between RZ and CC reaches 2.13 V.
+     - Not changed, because it is harmless. The first PH1 drives the floating TOP plate up by 1 V, which lifts CTR and, through S1, OUTCA by 0.84 V, and CC carries the step onto V1 while the bias is still starting. The drain junctions of the load and output PMOS take 0.105 pC into a well tied to VDD (69 uA peak), no gate oxide sees more than the supply, and the amplifier is back in range within 1 us while HOLD forces PH1 (doc/design_notes.rst).
+     - hand run of the core bench's deck at ff_hot with the n-well current of those PMOS measured through a 0 V source
+   * - R6
+     - low
+     - The bias resistor's comment said 160 kohm, while its 1,220 squares of rppd give about 317 kohm at the kit's sheet value.
+     - The comment now gives 310 kohm at tt and 279 to 341 kohm over the resistor corners, from an operating point of the kit's rppd model at 0.5 by 610 um (its effective width is 6 nm wider).
+     - reading, and the operating point named
+   * - R7
+     - medium
+     - The ports table gave VP, VN and VCM no source impedance, while the plates draw about 3.5 pC from VP and VN at each phase change and S2 returns up to 0.32 pC into VCM, and the fixture's 100 ohm from a noiseless source hid it.
+     - The ports table asks for at most 1 kohm with at least 20 pF of decoupling on each reference pin, which a chip's reference buffer can give, and every whole-circuit fixture and the core bench feed the pins that way. Each pin then sags by up to 0.15 V and recovers with about 24 ns, well inside each phase; an end-of-phase error under 0.05 mV at OUT allows an R C of about 0.4 us.
+     - every whole-circuit row and the core row with that source: RESULT_R7
