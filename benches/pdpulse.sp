@@ -56,7 +56,7 @@ Cready ready 0 50f
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(hold)
-tran 10n 235.875u 0 10n
+tran 10n 235.875u 0 5n
 wrdata pdpulse.txt v(clk) v(pd) v(ready) v(hold)
 .endc
 .end

@@ -116,13 +116,13 @@ An NMOS gated by PD now ties RSTSEQ to VDDL in power-down.
 The restartable delay drives its resistor straight from PDB, without the input inverter of the old delay, so the reset was released 8 ns earlier and its margin after VDDL at tt fell from 30.7 to 22.4 ns.
 The delay resistor is now 560 um long, which gives 34 ns at tt (clock generator bench).
 
-**ngspice stops in the PD pulse bench at ss_cold and ff_hot.**
-At ss_cold the run stops with "timestep too small" 48.52 us into the record, as the reset is released after the first pulse, and at ff_hot at the CLK rise 78.6 us into the record.
-At tt every pulse is handled.
-Gear and trapezoidal integration, steps of 5 to 40 ns, gmin of 1e-12, rshunt, reltol of 1e-3, abstol and chgtol of 1e-14 all still stopped (hand runs of the bench's deck).
+**ngspice stops in the PD pulse bench at ss_cold.**
+With a 10 ns step cap the run stopped with "timestep too small" at ss_cold 48.52 us into the record, as the reset is released after the first pulse, and at ff_hot at the CLK rise 78.6 us into the record.
+The ff_hot stop is the one that the whole-circuit benches met at the same clock edge, and the 5 ns cap of those benches carries the PD pulse bench through it too (0 wrong outcomes at ff_hot, hand run with ``signoff sim``), so the bench now steps at 5 ns.
+At ss_cold, gear and trapezoidal integration, steps of 5 to 40 ns, gmin of 1e-12, rshunt, reltol of 1e-3, abstol and chgtol of 1e-14 all still stopped (hand runs of the bench's deck).
 A 2.6 us deck with one pulse reproduces the stop at ss_cold in about a minute, and the stop goes away with the bias block removed or with its rppd resistor replaced by an ideal one, and moves with the release delay.
 In a run with every node saved, the stop falls where the release receiver switches while the bias start-up node X passes 0.375 V, the moment the start-up devices turn on, in both stops examined, so two steep events coincide.
-The cause is not yet found, and the row stands in signoff/pending at those two corners.
+The cause is not yet found, and the row stands in signoff/pending at ss_cold.
 
 Summing node
 ------------
