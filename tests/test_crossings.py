@@ -35,3 +35,9 @@ def test_table_keeps_failures():
     assert "abc1234" in text
     assert "     - failed, exit 1" in text
     assert text.count("   * - ss_hot") == 4
+
+
+def test_exit_code_of_a_saved_log():
+    assert crossings.exit_code(LOG) == 1
+    assert crossings.exit_code("row stability_reset, met: 74.4 deg (at least 60) at ss_cold temp=85.0\n") == 0
+    assert crossings.exit_code("no rows here\n") == 1
