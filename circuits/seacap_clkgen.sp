@@ -46,17 +46,18 @@ XP2 P C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u p
 .ends clkgen_delay
 
 * reset release delay, restarted by PD
-* PD empties the capacitor directly, not through the resistor, so a power-down pulse of any
-* width asserts the reset at once and the release always waits out the whole delay.
-.subckt clkgen_release A PD Y VDD VSS rl=560u
-XR A C VSS rhigh w=0.5u l={rl} b=0                                                          $ delay resistor
+* PDB low sets the delay capacitor at once through its own PMOS, not through the resistor, so a
+* power-down pulse of any width asserts the reset at once and the release always waits out the whole delay.
+.subckt clkgen_release A PDB Y VDD VSS rl=500u
+XNI D A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ logic, L min, drives R
+XPI D A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ logic, L min, drives R
+XR D C VSS rhigh w=0.5u l={rl} b=0                                                          $ delay resistor
 XC C VSS cap_cmim w=5u l=5u                                                                  $ delay capacitor, about 40 fF
-XCLEAR C PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u     $ clear, L min, off when active
-XN1 YB C N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ receiver, L min, crowbar
+XSET C PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u      $ set, L min, off when active
+XN1 Y C N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ receiver, L min, crowbar
 XN2 N C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ receiver, L min, crowbar
-XP1 YB C P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ receiver, L min, crowbar
+XP1 Y C P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ receiver, L min, crowbar
 XP2 P C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ receiver, L min, crowbar
-XOUT YB Y VDD VSS clkgen_inv
 .ends clkgen_release
 
 .subckt seacap_clkgen VDD VSS CLK PD HOLD PDB PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CLKSEQ VDDL RSTSEQ READYSEQ READY
@@ -123,7 +124,7 @@ XDECAP VDDL VSS cap_cmim w=26u l=26u                                            
 XDISCHARGE VDDL PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  $ clamp, L min, off when active
 
 * sequencer reset, asserted by PD and held for a delay from PD release that outlasts the VDDL ramp
-XRELEASE PDB PD RELEASE VDD VSS clkgen_release rl=560u
+XRELEASE PDB PDB RELEASE VDD VSS clkgen_release rl=500u
 XRESET RELEASE RSTSEQ VDDL VSS clkgen_inv
 
 * reset tie in power-down

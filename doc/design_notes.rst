@@ -106,15 +106,18 @@ RSTSEQ is now an RC delay of PD release, which outlasts the VDDL ramp by at leas
 **A short PD pulse did not reset the sequencer.**
 The sequencer reset was asserted only once the capacitor of its release delay had charged through the delay resistor, about 52 ns after PD rose.
 A 20 ns pulse therefore never reset the sequencer, and a 50 ns pulse collapsed VDDL while the reset was still low, so the flip-flops came back in an unknown state.
-An NMOS gated by PD now empties the delay capacitor directly, so the reset is asserted at once and the whole delay restarts after every pulse.
+A PMOS gated by PDB now sets the delay capacitor directly, so the reset is asserted at once and the whole delay restarts after every pulse.
 
 **RSTSEQ was left above a discharged VDDL.**
 Once the reset was asserted before VDDL fell, the PMOS of its driver stopped conducting below its threshold, and RSTSEQ stayed 0.19 V above VDDL, which the clock generator bench read as an unparked output.
 An NMOS gated by PD now ties RSTSEQ to VDDL in power-down.
 
-**The new release came 8 ns earlier.**
-The restartable delay drives its resistor straight from PDB, without the input inverter of the old delay, so the reset was released 8 ns earlier and its margin after VDDL at tt fell from 30.7 to 22.4 ns.
-The delay resistor is now 560 um long, which gives 34 ns at tt (clock generator bench).
+**The first restartable delay stopped ngspice at ss_cold.**
+The first version of the restartable delay drove its resistor straight from PDB, emptied the capacitor with an NMOS gated by PD, and added an inverter after the receiver, with a 560 um resistor to keep the release as late as before.
+In the first whole sign-off with it, the transfer bench at ss_cold stopped with "timestep too small" 127 ns after PD release, as the receiver switched while the start-up node X of the bias passed 0.34 V; the wake-up bench at the same corner ran through.
+A 1000 um resistor moved the stop to the release 285 ns after PD in the trim and PD pulse decks at ss_cold, and 800 um to 206 ns in the transfer deck (hand runs of the sign-off's decks to 3 us).
+The delay now keeps the topology that every earlier sign-off ran through (an input inverter, the 500 um resistor and the receiver), and only adds the PMOS that sets its capacitor in power-down.
+The transfer, trim, wake-up and offset decks at tt, ss_cold and ff_hot then ran through the release (hand runs to 3 us).
 
 **ngspice stops in the PD pulse bench at ss_cold.**
 With a 10 ns step cap the run stopped with "timestep too small" at ss_cold 48.52 us into the record, as the reset is released after the first pulse, and at ff_hot at the CLK rise 78.6 us into the record.

@@ -83,7 +83,7 @@ Figures of R1 to R7 come from the runs that each entry names.
    * - R1
      - high
      - A PD pulse shorter than the RC delays of the sequencer reset (about 52 ns) and of the VDDL header (about 26 ns) left HOLD and READY unreset: after 20 ns READY was high again 1 ns after PD fell, and after 50 ns VDDL collapsed and the flip-flops came back in an unknown state with HOLD never re-asserted.
-     - PD now empties the capacitor of the reset release delay through an NMOS of its own, so RSTSEQ is asserted within about 3 ns of PD rising, and after every pulse the release waits out the whole delay (34, 42 and 23 ns after VDDL is back at tt, ss_cold and ff_hot, clock generator bench). An NMOS ties RSTSEQ to VDDL in power-down. READY falls with PD through its clamp. PD pulses must be at least 20 ns wide, the shortest simulated.
+     - PDB now sets the capacitor of the reset release delay through a PMOS of its own, so RSTSEQ is asserted within a few nanoseconds of PD rising, and after every pulse the release waits out the whole delay. An NMOS ties RSTSEQ to VDDL in power-down. READY falls with PD through its clamp. PD pulses must be at least 20 ns wide, the shortest simulated.
      - pdpulse bench (clock generator, sequencer and bias on transistors, COUNT = 6, pulses of 20 and 50 ns in PH1 and in PH2 after READY) and the project's row pd_pulse_reset: RESULT_R1. At ss_cold ngspice stops before the end, so the row stands in signoff/pending.
    * - R2
      - high
