@@ -117,7 +117,7 @@ The first version of the restartable delay drove its resistor straight from PDB,
 In the first whole sign-off with it, the transfer bench at ss_cold stopped with "timestep too small" 127 ns after PD release, as the receiver switched while the start-up node X of the bias passed 0.34 V; the wake-up bench at the same corner ran through.
 A 1000 um resistor moved the stop to the release 285 ns after PD in the trim and PD pulse decks at ss_cold, and 800 um to 206 ns in the transfer deck (hand runs of the sign-off's decks to 3 us).
 The delay now keeps the topology that every earlier sign-off ran through (an input inverter, the 500 um resistor and the receiver), and only adds the PMOS that sets its capacitor in power-down.
-The transfer, trim, wake-up and offset decks at tt, ss_cold and ff_hot then ran through the release (hand runs to 3 us).
+The transfer and trim decks at tt, ss_cold and ff_hot, the wake-up deck at ss_cold and one offset sample at tt then ran through the release (hand runs to 3 us), and the PD pulse deck at ss_cold ran through its first pulse (to 50 us), where the first version had stopped.
 
 **ngspice stops in the PD pulse bench at ss_cold.**
 With a 10 ns step cap the run stopped with "timestep too small" at ss_cold 48.52 us into the record, as the reset is released after the first pulse, and at ff_hot at the CLK rise 78.6 us into the record.
