@@ -125,6 +125,7 @@ The ff_hot stop is the one that the whole-circuit benches met at the same clock 
 At ss_cold, gear and trapezoidal integration, steps of 5 to 40 ns, gmin of 1e-12, rshunt, reltol of 1e-3, abstol and chgtol of 1e-14 all still stopped (hand runs of the bench's deck).
 A 2.6 us deck with one pulse reproduces the stop at ss_cold in about a minute, and the stop goes away with the bias block removed or with its rppd resistor replaced by an ideal one, and moves with the release delay.
 In a run with every node saved, the stop falls where the release receiver switches while the bias start-up node X passes 0.375 V, the moment the start-up devices turn on, in both stops examined, so two steep events coincide.
+With the final reset delay, the PD pulse bench at ss_cold runs past the first two pulses and stops 142.29 us into the record, at the release after the third pulse (50 ns in PH1), in the clean-clone run of commit 4d5b5df.
 The cause is not yet found, and the row stands in signoff/pending at ss_cold.
 
 Summing node
