@@ -89,17 +89,17 @@ Figures of R1 to R7 come from the runs that each entry names.
      - high
      - The stability bench fed both OTAs from ideal 0.5 and 0.25 uA at every corner, while the bias gives 0.70 uA at ff_hot and 0.35 uA at ss_cold, and no bench put a bond pad's capacitance on CTR.
      - Each loop of the stability bench now runs its own bias block, and CTR carries 1 pF to ground, the pad and ESD load that the ports table allows. No compensation change was needed.
-     - stability bench at every corner: RESULT_R2
+     - stability bench at every corner, clean-clone run of commit 4d5b5df: reset, transfer and hold margins of 70.46, 93.09 and 84.84 degrees at tt, 71.76, 92.53 and 85.62 at ss_cold, and 65.90, 92.76 and 83.70 at ff_hot, with 0.50, 0.35 and 0.70 uA from the bias
    * - R3
      - medium
      - The wake-up bench programs COUNT = 6 (0110), which reads the same with the bus reversed, so a reversed COUNT bus passed every row.
      - The transfer bench, which programs COUNT = 8 (a reversed bus reads 1, which acts as 6), counts the CLK rises to READY, and the project's row transfer_ready_count asks for exactly 8.
-     - transfer bench at every corner: RESULT_R3; tests/test_post.py plants READY at the sixth rise
+     - transfer bench at every corner, clean-clone run of commit 4d5b5df: 8 clocks at tt, ss_cold and ff_hot; tests/test_post.py plants READY at the sixth rise
    * - R4
      - low
      - In power-down D is pulled to VDD, which turns the cascodes on, so each OTA input branch held only its tail as an off device.
      - Each OTA has a minimum-length NMOS tail switch between the input pair and the tail mirror, gated by PDB (2 um in the charge amplifier, 1 um in the S/H, 2 mV and 1 mV of drop), so each input branch holds two off devices.
-     - powerdown bench at every corner and at -20 and 85 C: RESULT_R4
+     - powerdown bench at every corner and at -20 and 85 C, clean-clone run of commit 4d5b5df: 65.0 nA at ff_hot and 85 C, the worst of six points (74.6 nA before the tail switch and the new reset delay)
    * - R5
      - low
      - At PD release the charge amplifier's first-stage output V1 rises 0.4 V above VDD for about 120 ns at ff_hot, and the node between RZ and CC reaches 2.13 V.
@@ -114,4 +114,4 @@ Figures of R1 to R7 come from the runs that each entry names.
      - medium
      - The ports table gave VP, VN and VCM no source impedance, while the plates draw about 3.5 pC from VP and VN at each phase change and S2 returns up to 0.32 pC into VCM, and the fixture's 100 ohm from a noiseless source hid it.
      - The ports table asks for at most 1 kohm with at least 20 pF of decoupling on each reference pin, which a chip's reference buffer can give, and every whole-circuit fixture and the core bench feed the pins that way. Each pin then sags by up to 0.15 V and recovers with about 24 ns, well inside each phase; an end-of-phase error under 0.05 mV at OUT allows an R C of about 0.4 us.
-     - every whole-circuit row and the core row with that source: RESULT_R7
+     - every whole-circuit row and the core row with that source, clean-clone run of commit 4d5b5df: 0.7049 mV/fF and 0.0031 % at tt, 0.0250 % at ss_cold, offset 0.324 mV, core nonlinearity 0.0760 % at ss_cold; the source alone moved the transfer by less than 0.0001 mV/fF and 0.0005 % and the offset by 6 uV (hand runs with the schematic core)

@@ -23,26 +23,55 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-RESULTS_RUN
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 4d5b5df with an empty HOME, on 8 cores, unless a note names another run.
+In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
+The whole-circuit rows simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
+The stability rows simulate each OTA with its switches as transistors and its own bias block, the start-up row the bias alone, and the PD pulse row the clock generator, the sequencer and the bias.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7049 | | | extracted | met |
+| sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7049 | 0.6402 | 0.7821 | extracted | met |
+| nonlinearity (% of full scale) | at most 0.2 | 0.0031 | 0.0250 | 0.0096 | extracted | met |
+| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.324 (mean 0.102, sigma 0.074) | | | extracted | met |
+| active_current (uA) | at most 20 at tt | 15.70 | | | extracted | met |
+| powerdown_current (nA), at -20 / 85 C | at most 300 | 0.24 / 11.0 | 0.041 / 2.22 | 1.65 / 65.0 | extracted | met |
+| wakeup (us) | at most 100 | 26.82 | 26.82 | 26.82 | extracted | met |
+| trim_unit (fF), largest carry step | at most 2 | TRIM_UNIT | extracted | TRIM_UNIT_STATUS |
+| trim_range (fF) | at least 100 | TRIM_RANGE | extracted | TRIM_RANGE_STATUS |
+| stability_reset (deg) | at least 60 | 70.46 | 71.76 | 65.90 | schematic | met |
+| stability_transfer (deg) | at least 60 | 93.09 | 92.53 | 92.76 | schematic | met |
+| stability_hold (deg) | at least 60 | 84.84 | 85.62 | 83.70 | schematic | met |
+| bias_startup (us) | at most 20 | 0.39 | 0.56 | 0.31 | schematic | met |
+| core_nonlinearity (%), the core alone | at most 0.2 | 0.0044 | 0.0760 | 0.0083 | extracted | met |
+| noise, noise_stretch (dBV/rtHz) | at most -106, -110 | not built | | | | open |
+| model_agreement (%), dynamic_range (dB) | at most 2, at least 94 | not built | | | | open |
+| sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | not built | | | | open |
 
 The project adds rows of its own in signoff/seacap.toml, from the reviews of the plan and of the landed circuit:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-PROJECT_TABLE
+| wakeup_ready_count (CLK rises from PD release to READY, COUNT = 6) | exactly 6 | 6 | 6 | 6 | extracted | met |
+| transfer_ready_count (CLK rises from PD release to READY, COUNT = 8, which a reversed bus reads as 6) | exactly 8 | 8 | 8 | 8 | extracted | met |
+| wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | extracted | met |
+| wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | extracted | met |
+| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | TRIM_MONO | extracted | TRIM_MONO_STATUS |
+| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | PDPULSE | schematic | PDPULSE_STATUS |
 
-RESULTS_NOTES
+The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports), with 399 fF of extracted wiring capacitance, and caught its planted layout fault; it ended SIGNOFF PASS in a clean clone of commit 9541009, whose circuits and benches equal those of 4d5b5df.
+The extracted core lowers the sensitivity at tt from 0.7092 to 0.7049 mV/fF, because the 6 fF that the layout puts between CTR and F lies in parallel with CF.
+The wake-up figure is the same at every corner because the first held sample after the two clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
+READY rises 46.4 µs after PD release with COUNT = 6, so every sample that it marks valid is settled.
+The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
+The PD pulse row is met at tt and ff_hot and stands in signoff/pending at ss_cold, where ngspice stops before the end of the record (doc/design_notes.rst).
 
 The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints, so each sign-off ends SIGNOFF OPEN.
 Each run's own record is build/signoff/NAME/spec/table.md, with one value for each corner in values.csv beside it.
 
 ![Transfer curve at tt](doc/plots/transfer_tt.png)
 
-CURVE_NOTE
+The plot comes from `make curve` on commit 0e6d3a5 (the transfer bench at tt run by ngspice alone, with every block on the schematic and the first version of the reset delay): 0.7092 mV/fF and 0.0028 % of full scale.
 
 ## Charge-amplifier core layout
 
@@ -53,7 +82,7 @@ The input pair is common-centroid (A B B A) with a dummy at each end, and the ca
 The four CF units form a symmetric 2 × 2 array: every top plate joins a central TopMetal1 bar on CTR and every bottom plate joins an outer Metal5 frame on F, which the OTA drives, so all four units see the same wiring.
 CTR drops from the array straight onto the input pair, S1 and the keeper and crosses no phase line.
 Every NMOS row has its substrate ties and every PMOS group its own n-well with ties, and every port is labelled on Metal3 in the top cell.
-The core holds 33 devices in LAYOUT_AREA.
+The core holds 33 devices in 96.6 × 117.6 µm (11,359 µm²), and passes the kit's DRC deck and the LVS match in the sign-off.
 
 ## Ports
 
@@ -121,13 +150,17 @@ Run the crossings of the specification's ranges once, outside CI (about 20 minut
 
 ## CI time
 
-CI_TIME
+The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME.
+Its whole-circuit sign-off is over the 30-minute and 200-CPU-minute aim: about CI_TOTAL CPU-minutes, so a 2-core machine would take about CI_TWO minutes against the 120-minute CI limit.
+The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`; ngspice runs on one thread, so this is its CPU time give or take the machine's load).
 
 | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|
 BENCH_TABLE
 
-CI_TIME_NOTES
+The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME.
+Its whole-circuit sign-off is over the 30-minute and 200-CPU-minute aim: about CI_TOTAL CPU-minutes, so a 2-core machine would take about CI_TWO minutes against the 120-minute CI limit.
+The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`; ngspice runs on one thread, so this is its CPU time give or take the machine's load)._NOTES
 
 ## Benches
 
