@@ -37,8 +37,8 @@ The stability rows simulate each OTA with its switches as transistors and its ow
 | active_current (uA) | at most 20 at tt | 15.70 | | | extracted | met |
 | powerdown_current (nA), at -20 / 85 C | at most 300 | 0.24 / 11.0 | 0.041 / 2.22 | 1.65 / 65.0 | extracted | met |
 | wakeup (us) | at most 100 | 26.82 | 26.82 | 26.82 | extracted | met |
-| trim_unit (fF), largest carry step | at most 2 | TRIM_UNIT | extracted | TRIM_UNIT_STATUS |
-| trim_range (fF) | at least 100 | TRIM_RANGE | extracted | TRIM_RANGE_STATUS |
+| trim_unit (fF), largest carry step | at most 2 | 1.077 | 1.176 | 0.982 | schematic, hand runs | met |
+| trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | schematic, hand runs | met |
 | stability_reset (deg) | at least 60 | 70.46 | 71.76 | 65.90 | schematic | met |
 | stability_transfer (deg) | at least 60 | 93.09 | 92.53 | 92.76 | schematic | met |
 | stability_hold (deg) | at least 60 | 84.84 | 85.62 | 83.70 | schematic | met |
@@ -56,15 +56,16 @@ The project adds rows of its own in signoff/seacap.toml, from the reviews of the
 | transfer_ready_count (CLK rises from PD release to READY, COUNT = 8, which a reversed bus reads as 6) | exactly 8 | 8 | 8 | 8 | extracted | met |
 | wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | extracted | met |
 | wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | extracted | met |
-| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | TRIM_MONO | extracted | TRIM_MONO_STATUS |
-| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | PDPULSE | schematic | PDPULSE_STATUS |
+| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | schematic, hand runs | met |
+| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | 0 | no figure | 0 | schematic, hand runs at tt and ff_hot | open at ss_cold |
 
 The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports), with 399 fF of extracted wiring capacitance, and caught its planted layout fault; it ended SIGNOFF PASS in a clean clone of commit 9541009, whose circuits and benches equal those of 4d5b5df.
 The extracted core lowers the sensitivity at tt from 0.7092 to 0.7049 mV/fF, because the 6 fF that the layout puts between CTR and F lies in parallel with CF.
 The wake-up figure is the same at every corner because the first held sample after the two clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
 READY rises 46.4 µs after PD release with COUNT = 6, so every sample that it marks valid is settled.
 The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
-The PD pulse row is met at tt and ff_hot and stands in signoff/pending at ss_cold, where ngspice stops before the end of the record (doc/design_notes.rst).
+The trim rows and the PD pulse figures at tt and ff_hot had not come out of the clean-clone run when this was written, so they are taken from hand runs with `signoff sim`: the trim bench with the charge-amplifier core on the schematic, HOLD of two clocks and the reference source (commit 897fb25), and the PD pulse bench with the first version of the restartable reset delay (tt with a 10 ns step cap, ff_hot with 5 ns).
+At ss_cold the PD pulse bench of the clean-clone run stopped 142.29 µs into its record, after the third pulse, so that row stands in signoff/pending (doc/design_notes.rst).
 
 The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints, so each sign-off ends SIGNOFF OPEN.
 Each run's own record is build/signoff/NAME/spec/table.md, with one value for each corner in values.csv beside it.
@@ -150,17 +151,28 @@ Run the crossings of the specification's ranges once, outside CI (about 20 minut
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME.
-Its whole-circuit sign-off is over the 30-minute and 200-CPU-minute aim: about CI_TOTAL CPU-minutes, so a 2-core machine would take about CI_TWO minutes against the 120-minute CI limit.
-The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`; ngspice runs on one thread, so this is its CPU time give or take the machine's load).
+The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME, and is over the aim of 30 minutes and 200 CPU-minutes.
+Its sign-off of signoff/seacap.toml had taken 68 minutes when this was written, with the trim and PD pulse runs still going, and the core's sign-off took about 10 minutes in a second clean clone beside it.
+By the table below, the whole run needs well over 400 CPU-minutes, so a 2-core machine would not finish within the 120-minute CI limit.
+The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`, seacap/benchtime.py).
+ngspice runs on one thread, so this is its CPU time, inflated by the eight runs that shared the machine.
 
 | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|
-BENCH_TABLE
+| offset (30 samples at tt) | 138.9 | | | 138.9 |
+| trim | over 30 | over 30 | over 30 | over 90, still running |
+| PD pulse | over 38 | 23.2, stopped | over 20 | over 81, still running |
+| transfer | 16.5 | 19.5 | 16.3 | 52.3 |
+| wakeup | 13.4 | 16.3 | 13.4 | 43.2 |
+| powerdown, at -20 and 85 C | 4.3 | 4.7 | 4.4 | 13.4 |
+| supply | 7.8 | | | 7.8 |
+| stability, startup, clkgen | under 2 | under 2 | under 2 | under 5 |
+| core (signoff/seacap_ca.toml) | 8.4 | 9.6 | 8.0 | 26.1 |
 
-The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME.
-Its whole-circuit sign-off is over the 30-minute and 200-CPU-minute aim: about CI_TOTAL CPU-minutes, so a 2-core machine would take about CI_TWO minutes against the 120-minute CI limit.
-The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`; ngspice runs on one thread, so this is its CPU time give or take the machine's load)._NOTES
+The 30 offset samples, the trim bench and the PD pulse bench take most of it.
+Every whole-circuit run costs 7 to 10 s of CPU a simulated microsecond, about half of it in the sequencer's standard cells on VDDL, and the 5 ns step cap and the tight solver options cannot be relaxed without ngspice stopping (doc/design_notes.rst, Sign-off run time).
+HOLD was cut from four clocks to two, which saved 22 % of each offset sample and 15.6 µs of every wake-up.
+signoff starts the runs in its own order, with the transfer runs and the offset samples first, so the three trim runs, the longest, start about 25 minutes in and set the end.
 
 ## Benches
 
