@@ -37,8 +37,8 @@ The stability rows simulate each OTA with its switches as transistors and its ow
 | active_current (uA) | at most 20 at tt | 15.70 | | | extracted | met |
 | powerdown_current (nA), at -20 / 85 C | at most 300 | 0.24 / 11.0 | 0.041 / 2.22 | 1.65 / 65.0 | extracted | met |
 | wakeup (us) | at most 100 | 26.82 | 26.82 | 26.82 | extracted | met |
-| trim_unit (fF), largest carry step | at most 2 | 1.076 | 1.176 (hand run) | 0.982 | extracted (ss_cold: schematic, hand run) | met |
-| trim_range (fF) | at least 100 | 136.5 | 148.9 (hand run) | 124.0 | extracted (ss_cold: schematic, hand run) | met |
+| trim_unit (fF), largest carry step | at most 2 | 1.076 | 1.175 | 0.982 | extracted | met |
+| trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | extracted | met |
 | stability_reset (deg) | at least 60 | 70.46 | 71.76 | 65.90 | schematic | met |
 | stability_transfer (deg) | at least 60 | 93.09 | 92.53 | 92.76 | schematic | met |
 | stability_hold (deg) | at least 60 | 84.84 | 85.62 | 83.70 | schematic | met |
@@ -56,7 +56,7 @@ The project adds rows of its own in signoff/seacap.toml, from the reviews of the
 | transfer_ready_count (CLK rises from PD release to READY, COUNT = 8, which a reversed bus reads as 6) | exactly 8 | 8 | 8 | 8 | extracted | met |
 | wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | extracted | met |
 | wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | extracted | met |
-| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 (hand run) | 0 | extracted (ss_cold: schematic, hand run) | met |
+| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | extracted | met |
 | pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | 0 | no figure | 0 | schematic (ff_hot: hand run) | met at tt, open at ss_cold |
 
 The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports), with 399 fF of extracted wiring capacitance, and caught its planted layout fault; it ended SIGNOFF PASS in a clean clone of commit 9541009, whose circuits and benches equal those of 4d5b5df.
@@ -64,7 +64,7 @@ The extracted core lowers the sensitivity at tt from 0.7092 to 0.7049 mV/fF, bec
 The wake-up figure is the same at every corner because the first held sample after the two clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
 READY rises 46.4 µs after PD release with COUNT = 6, so every sample that it marks valid is settled.
 The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
-The trim run at ss_cold and the PD pulse run at ff_hot had not ended in the clean-clone run when this was written, so those figures are taken from hand runs with `signoff sim`: the trim bench with the charge-amplifier core on the schematic, HOLD of two clocks and the reference source (commit 897fb25), and the PD pulse bench at ff_hot with the first version of the restartable reset delay and a 5 ns step cap.
+The PD pulse run at ff_hot had not ended in the clean-clone run when this was written, so that figure is taken from a hand run with `signoff sim` of the PD pulse bench with the first version of the restartable reset delay and a 5 ns step cap.
 The PD pulse figure at tt (0 wrong outcomes) comes from the clean-clone run with the final delay.
 At ss_cold the PD pulse bench of the clean-clone run stopped 142.29 µs into its record, after the third pulse, so that row stands in signoff/pending (doc/design_notes.rst).
 
@@ -153,7 +153,7 @@ Run the crossings of the specification's ranges once, outside CI (about 20 minut
 ## CI time
 
 The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME, and is over the aim of 30 minutes and 200 CPU-minutes.
-Its sign-off of signoff/seacap.toml had taken 68 minutes when this was written, with the trim and PD pulse runs still going, and the core's sign-off took about 10 minutes in a second clean clone beside it.
+Its sign-off of signoff/seacap.toml had taken 74 minutes when this was written, with the PD pulse run at ff_hot still going, and the core's sign-off took about 10 minutes in a second clean clone beside it.
 By the table below, the whole run needs well over 400 CPU-minutes, so a 2-core machine would not finish within the 120-minute CI limit.
 The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`, seacap/benchtime.py).
 ngspice runs on one thread, so this is its CPU time, inflated by the eight runs that shared the machine.
@@ -161,7 +161,7 @@ ngspice runs on one thread, so this is its CPU time, inflated by the eight runs 
 | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|
 | offset (30 samples at tt) | 138.9 | | | 138.9 |
-| trim | over 30 | over 30 | over 30 | over 90, still running |
+| trim | about 33 | about 36 | about 33 | about 102 |
 | PD pulse | over 38 | 23.2, stopped | over 20 | over 81, still running |
 | transfer | 16.5 | 19.5 | 16.3 | 52.3 |
 | wakeup | 13.4 | 16.3 | 13.4 | 43.2 |
