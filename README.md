@@ -154,14 +154,14 @@ Run the crossings of the specification's ranges once, outside CI (about 20 minut
 
 The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME, and is over the aim of 30 minutes and 200 CPU-minutes.
 Its sign-off of signoff/seacap.toml had taken 74 minutes when this was written, with the PD pulse run at ff_hot still going, and the core's sign-off took about 10 minutes in a second clean clone beside it.
-By the table below, the whole run needs well over 400 CPU-minutes, so a 2-core machine would not finish within the 120-minute CI limit.
+By the table below, the runs add up to about 470 minutes, well over 350 CPU-minutes, so a 2-core machine would not finish within the 120-minute CI limit.
 The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`, seacap/benchtime.py).
-ngspice runs on one thread, so this is its CPU time, inflated by the eight runs that shared the machine.
+These are the wall times of single-threaded ngspice runs, eight of which shared the machine, so they exceed the CPU time of each run (a trim run at ss_cold showed 34.6 CPU-minutes of its 43.5).
 
 | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|
 | offset (30 samples at tt) | 138.9 | | | 138.9 |
-| trim | about 33 | about 36 | about 33 | about 102 |
+| trim | 40.0 | 43.5 | 39.6 | 123.0 |
 | PD pulse | over 38 | 23.2, stopped | over 20 | over 81, still running |
 | transfer | 16.5 | 19.5 | 16.3 | 52.3 |
 | wakeup | 13.4 | 16.3 | 13.4 | 43.2 |
