@@ -57,15 +57,13 @@ The project adds rows of its own in signoff/seacap.toml, from the reviews of the
 | wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | extracted | met |
 | wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | extracted | met |
 | trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | extracted | met |
-| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | 0 | no figure | 0 | schematic (ff_hot: hand run) | met at tt, open at ss_cold |
+| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | 0 | no figure | 0 | schematic | met at tt and ff_hot, open at ss_cold |
 
 The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports), with 399 fF of extracted wiring capacitance, and caught its planted layout fault; it ended SIGNOFF PASS in a clean clone of commit 9541009, whose circuits and benches equal those of 4d5b5df.
 The extracted core lowers the sensitivity at tt from 0.7092 to 0.7049 mV/fF, because the 6 fF that the layout puts between CTR and F lies in parallel with CF.
 The wake-up figure is the same at every corner because the first held sample after the two clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
 READY rises 46.4 µs after PD release with COUNT = 6, so every sample that it marks valid is settled.
 The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
-The PD pulse run at ff_hot had not ended in the clean-clone run when this was written, so that figure is taken from a hand run with `signoff sim` of the PD pulse bench with the first version of the restartable reset delay and a 5 ns step cap.
-The PD pulse figure at tt (0 wrong outcomes) comes from the clean-clone run with the final delay.
 At ss_cold the PD pulse bench of the clean-clone run stopped 142.29 µs into its record, after the third pulse, so that row stands in signoff/pending (doc/design_notes.rst).
 
 The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints, so each sign-off ends SIGNOFF OPEN.
@@ -153,8 +151,9 @@ Run the crossings of the specification's ranges once, outside CI (about 20 minut
 ## CI time
 
 The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME, and is over the aim of 30 minutes and 200 CPU-minutes.
-Its sign-off of signoff/seacap.toml had taken 74 minutes when this was written, with the PD pulse run at ff_hot still going, and the core's sign-off took about 10 minutes in a second clean clone beside it.
-By the table below, the runs add up to about 470 minutes, well over 350 CPU-minutes, so a 2-core machine would not finish within the 120-minute CI limit.
+Its sign-off of signoff/seacap.toml took 4461 s of wall time (74 minutes) and 25,000 s of user CPU (417 CPU-minutes), and ended SIGNOFF OPEN with the planted fault caught; the whole `.ci/run` took 4591 s and 419 CPU-minutes.
+In that clone the sign-off of signoff/seacap_ca.toml could not start, because a stopped earlier run had left files in its folder, so it ran in a second clean clone instead (SIGNOFF PASS, about 26 CPU-minutes).
+A whole `.ci/run` therefore takes about 85 minutes and 445 CPU-minutes on 8 cores, and a 2-core machine would not finish within the 120-minute CI limit.
 The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`, seacap/benchtime.py).
 These are the wall times of single-threaded ngspice runs, eight of which shared the machine, so they exceed the CPU time of each run (a trim run at ss_cold showed 34.6 CPU-minutes of its 43.5).
 
@@ -162,7 +161,7 @@ These are the wall times of single-threaded ngspice runs, eight of which shared 
 |---|---|---|---|---|
 | offset (30 samples at tt) | 138.9 | | | 138.9 |
 | trim | 40.0 | 43.5 | 39.6 | 123.0 |
-| PD pulse | over 38 | 23.2, stopped | over 20 | over 81, still running |
+| PD pulse | 38.0 | 23.2, stopped | about 34 | about 95 |
 | transfer | 16.5 | 19.5 | 16.3 | 52.3 |
 | wakeup | 13.4 | 16.3 | 13.4 | 43.2 |
 | powerdown, at -20 and 85 C | 4.3 | 4.7 | 4.4 | 13.4 |
