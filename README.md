@@ -161,7 +161,7 @@ These are the wall times of single-threaded ngspice runs, eight of which shared 
 |---|---|---|---|---|
 | offset (30 samples at tt) | 138.9 | | | 138.9 |
 | trim | 40.0 | 43.5 | 39.6 | 123.0 |
-| PD pulse | 38.0 | 23.2, stopped | about 34 | about 95 |
+| PD pulse | 38.0 | 23.2, stopped | 35.6 | 96.8 |
 | transfer | 16.5 | 19.5 | 16.3 | 52.3 |
 | wakeup | 13.4 | 16.3 | 13.4 | 43.2 |
 | powerdown, at -20 and 85 C | 4.3 | 4.7 | 4.4 | 13.4 |
