@@ -63,3 +63,9 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/seacap_ca.gds doc/plots/seacap_ca_layout.png
+
+# sequencer Icarus benches and OpenROAD flow
+.PHONY: sequencer flow
+
+sequencer: seq
+	$(PYTHON) -m seacap.sequencer --out build/sequencer
