@@ -69,3 +69,6 @@ layout-plot: layout
 
 sequencer: seq
 	$(PYTHON) -m seacap.sequencer --out build/sequencer
+
+flow:
+	bash flow/run.sh
