@@ -7,7 +7,8 @@ create_clock -name clk -period $clk_period [get_ports CLK]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
 # Drive and load
-# The clock generator drives CLK, PD and the pins' buffers drive COUNT, all with small inverters.
+# Every input is driven as by a minimum inverter, because the clock generator drives CLK and PD
+# with small inverters of its own.
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [all_inputs]
 set_load 0.01 [all_outputs]
 
