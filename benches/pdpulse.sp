@@ -9,6 +9,11 @@ Seacap power-down pulses: sequencer reset and READY after 20 and 50 ns PD pulses
 .param tpulse1={tclk+6*period+1u} tpulse2={tclk+12.5*period+1u}
 .param tpulse3={tclk+18*period+1u} tpulse4={tclk+24.5*period+1u}
 
+* node capacitance floor
+* Give every node 0.01 fF to ground, because at ss_cold ngspice otherwise stops at the sequencer's
+* release after the third pulse with 'timestep too small'. It is far below any wire's capacitance.
+.option cshunt=1e-17
+
 * supply
 VDD vdd 0 {vdd}
 
