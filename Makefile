@@ -63,3 +63,14 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/seacap_ca.gds doc/plots/seacap_ca_layout.png
+
+# long records of the readout model, from block runs at tt with every block on its schematic
+.PHONY: model-transfer model-spectrum
+
+model-transfer:
+	mkdir -p build/model
+	$(PYTHON) -m seacap.readout transfer --corner tt
+
+model-spectrum:
+	mkdir -p build/model doc/plots
+	$(PYTHON) -m seacap.readout spectrum --corner tt

@@ -1,0 +1,175 @@
+"""Readout model benches and long records"""
+
+import argparse
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+from . import blocks, measure, model, ngspice
+
+say = blocks.say
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def noise_figures(setting, capacitance=None):
+    """Output density at 100 Hz and its terms, from the .noise runs at this corner."""
+    blocks.resistor_noise_ratio(setting)
+    capacitance = capacitance or blocks.capacitances(setting)
+    spectra = blocks.spectra(setting, capacitance)
+    terms = model.noise_terms(spectra)
+    csum = capacitance["csum"] + blocks.PAD_CAPACITANCE
+    terms |= model.ktc_terms(csum, capacitance["cf"], capacitance["chold"], capacitance["chsum"] - capacitance["chold"], setting.temp)
+    return terms, spectra
+
+
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def noise_bench():
+    setting = blocks.from_signoff()
+    terms, _ = noise_figures(setting)
+    density = terms["density"]
+    say(f"noise: {np.sqrt(density) * 1e6:.2f} uV/rtHz at 100 Hz, {model.equivalent_rms(density) * 1e6:.0f} uV rms of white samples")
+    show("density_dbv", model.density_dbv(density))
+    for name in ("ph1_reset", "ph2", "sh", "ktc_s1", "ktc_s2", "ktc_sh"):
+        show(f"{name}_uv", terms[name] * 1e6)
+    show("cpu_s", cpu_seconds())
+
+
+def model_bench():
+    setting = blocks.from_signoff()
+    parameters, capacitance = blocks.parameters(setting)
+    sensitivity = model.sensitivity(parameters)
+    terms, _ = noise_figures(setting, capacitance)
+
+    # transistor transfer of the same corner
+    levels, held = blocks.transistor_transfer(setting)
+    transistor, _ = measure.fit_line(levels, held)
+    say(f"model: {sensitivity * 1e3:.5f} mV/fF, transistors {transistor * 1e3:.5f} mV/fF over {levels.size} levels")
+    show("sensitivity_mv_per_ff", sensitivity * 1e3)
+    show("transistor_sensitivity_mv_per_ff", transistor * 1e3)
+    show("sensitivity_error_pct", abs(sensitivity / transistor - 1) * 100)
+    show("dynamic_range_db", model.dynamic_range_db(sensitivity, terms["density"]))
+    show("noise_density_dbv", model.density_dbv(terms["density"]))
+    show("injection_offset_mv", model.injection_offset(parameters.injected_charge, parameters.cf) * 1e3)
+    show("gain_spread_pct", model.gain_spread() * 100)
+    show("cpu_s", cpu_seconds())
+
+
+# long records through the model
+
+RECORD_FOLDER = pathlib.Path("build/model")
+
+
+def transfer_record(corner):
+    """The transfer over many dC levels through the model, with its nonlinearity."""
+    setting = blocks.by_hand(corner, RECORD_FOLDER / corner)
+    parameters, _ = blocks.parameters(setting)
+    levels = np.linspace(-model.FULL_SCALE_FF, model.FULL_SCALE_FF, 141)
+    output = model.transfer(levels, parameters)
+    slope, intercept = measure.fit_line(levels, output)
+    nonlinearity = measure.nonlinearity_pct(levels, output, model.FULL_SCALE_FF)
+    table = RECORD_FOLDER / f"transfer_{corner}.csv"
+    np.savetxt(table, np.column_stack([levels, output]), delimiter=",", header="dc_ff,out_v", comments="")
+    print(f"model transfer at {corner}: {levels.size} levels, schematic blocks", flush=True)
+    print(f"  CF {parameters.cf * 1e15:.1f} fF, Csum {parameters.csum * 1e15:.1f} fF, beta {parameters.beta:.4f}")
+    print(f"  OTA gain {20 * np.log10(parameters.ota_gain.min()):.1f} to {20 * np.log10(parameters.ota_gain.max()):.1f} dB, S/H gain {parameters.sh_gain:.6f}")
+    print(f"  sensitivity {slope * 1e3:.5f} mV/fF (small signal {model.sensitivity(parameters) * 1e3:.5f}), offset {(intercept - parameters.vcm) * 1e3:.3f} mV")
+    print(f"  nonlinearity {nonlinearity:.5f} % of full scale")
+    print(f"  gain spread {model.gain_spread() * 100:.4f} % (1 sigma, CF), trim LSB spread {model.trim_spread_ff(1, 2.15):.4f} fF (1 sigma)")
+    print(f"  wrote {table}", flush=True)
+
+
+def spectrum_record(corner, seconds=2.0, signal_hz=None, seed=1):
+    """A long output record of a full-scale sine through the model with its noise, and its spectrum."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    setting = blocks.by_hand(corner, RECORD_FOLDER / corner)
+    parameters, capacitance = blocks.parameters(setting)
+    terms, spectra = noise_figures(setting, capacitance)
+    fs = model.SAMPLE_RATE_HZ
+    count = int(2 ** np.round(np.log2(seconds * fs)))
+    signal_hz = signal_hz or 37 * fs / count * 7
+
+    # sampled noise with the folded density
+    grid = np.geomspace(fs / count, fs / 2, 120)
+    folded = np.array([model.sampled_density(spectra.frequency, spectra.reset, spectra.transfer, at)
+                       + model.sampled_once(spectra.frequency, spectra.hold, at) for at in grid])
+    bins = np.fft.rfftfreq(count, 1 / fs)
+    shape = np.sqrt(np.interp(bins, grid, folded) * fs / 2)
+    white = np.random.default_rng(seed).standard_normal(count)
+    noise = np.fft.irfft(np.fft.rfft(white) * shape, count)
+
+    # full-scale sine through the model's transfer
+    time = np.arange(count) / fs
+    imbalance = model.FULL_SCALE_FF * np.sin(2 * np.pi * signal_hz * time)
+    table = np.linspace(-model.FULL_SCALE_FF, model.FULL_SCALE_FF, 281)
+    output = np.interp(imbalance, table, model.transfer(table, parameters)) + noise
+
+    # windowed spectrum as a one-sided density
+    window = np.blackman(count)
+    amplitude = np.fft.rfft((output - output.mean()) * window)
+    density = 2 * np.abs(amplitude) ** 2 / (fs * np.sum(window ** 2))
+    near = (bins > 80) & (bins < 120) & (np.abs(bins - signal_hz) > 20)
+    measured = float(np.mean(density[near]))
+    sine_rms = model.FULL_SCALE_FF * model.sensitivity(parameters) / np.sqrt(2)
+
+    print(f"model spectrum at {corner}: {count} samples at {fs / 1e3:g} kHz, {signal_hz:.2f} Hz full-scale sine, schematic blocks", flush=True)
+    print(f"  model density at 100 Hz {model.density_dbv(terms['density']):.2f} dBV/rtHz, record 80 to 120 Hz {model.density_dbv(measured):.2f} dBV/rtHz")
+    print(f"  terms: PH1 reset {terms['ph1_reset'] * 1e6:.0f} uV, PH2 {terms['ph2'] * 1e6:.0f} uV, S/H hold {terms['sh'] * 1e6:.0f} uV")
+    print(f"  dynamic range {model.dynamic_range_db(model.sensitivity(parameters), terms['density']):.2f} dB, full-scale sine {sine_rms * 1e3:.1f} mV rms")
+
+    # plot
+    figure, axes = plt.subplots(figsize=(7, 4.2))
+    shown = bins > 0
+    axes.semilogx(bins[shown], 10 * np.log10(density[shown]), lw=0.4, color="0.6", label="output record (sine and noise)")
+    axes.semilogx(grid, 10 * np.log10(folded), lw=1.6, color="C0", label="model, sampled and folded by CDS")
+    raw = spectra.frequency <= fs / 2
+    axes.semilogx(spectra.frequency[raw], 10 * np.log10(spectra.transfer[raw]), lw=1.0, ls="--", color="C1", label="PH2 .noise before CDS and sampling")
+    axes.axhline(-106, color="C3", lw=0.8, ls=":", label="specification, -106 dBV/rtHz")
+    axes.set_xlim(1, fs / 2)
+    axes.set_ylim(-140, -60)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("density (dBV/rtHz)")
+    axes.set_title(f"Seacap output noise, make model-spectrum at {corner} (schematic blocks)", fontsize=10)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    plot = pathlib.Path("doc/plots/noise_spectrum.png")
+    figure.savefig(plot, dpi=110)
+    print(f"  wrote {plot}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("job", choices=["model", "noise", "transfer", "spectrum"])
+    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.job == "model":
+            model_bench()
+        elif arguments.job == "noise":
+            noise_bench()
+        elif arguments.job == "transfer":
+            transfer_record(arguments.corner)
+        else:
+            spectrum_record(arguments.corner)
+    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        print(f"{arguments.job}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
