@@ -201,7 +201,8 @@ def gain_deck(setting, levels=GAIN_LEVELS):
 
     The servo drives the inverting input through 1 TH, and the test signal reaches it through 1 F, so
     the loop is closed at DC and open at the test frequency. The charge amplifier sits in its PH2
-    state and the S/H in hold.
+    state and steps over the levels. The S/H sits in hold at VCM, where the model takes its gain,
+    because its servo did not hold 0.27 V at ss_cold.
     """
     lines = [
         preamble(setting, "open-loop gain of the OTAs"),
@@ -229,13 +230,13 @@ def gain_deck(setting, levels=GAIN_LEVELS):
         "ESH shfb vcm out shtarget 1",
         "LSH shfb xsh.sum 1T",
         "CSHAC acin xsh.sum 1",
+        f".nodeset v(ctr)={setting.vcm:g} v(outca)={setting.vcm:g} v(xsh.sum)={setting.vcm:g} v(out)={setting.vcm:g}",
         ".control",
         "set num_threads=1",
     ]
     for index, level in enumerate(levels):
         lines += [
             f"alter vtarget dc = {level}",
-            f"alter vshtarget dc = {level}",
             "op",
             f"let level{index} = v(outca)",
             f"let shlevel{index} = v(out)",
@@ -252,8 +253,8 @@ def gains(setting, levels=GAIN_LEVELS):
     names = [f"{name}{index}" for index in range(len(levels)) for name in ("level", "shlevel", "gain", "shgain")]
     values = read_values(run(setting, "gain", gain_deck(setting, levels)), names)
     result = {key: np.array([values[f"{key}{index}"] for index in range(len(levels))]) for key in ("level", "shlevel", "gain", "shgain")}
-    for key, target in (("level", levels), ("shlevel", levels)):
-        if np.max(np.abs(result[key] - np.array(levels))) > 5e-3:
+    for key, target in (("level", np.array(levels)), ("shlevel", setting.vcm)):
+        if np.max(np.abs(result[key] - target)) > 5e-3:
             raise ngspice.SimulationError(f"the servo did not hold the {key} at its targets: {result[key]}")
     if np.any(result["gain"] < 10) or np.any(result["shgain"] < 10):
         raise ngspice.SimulationError(f"an OTA has too little gain to be working: {result['gain']}, {result['shgain']}")
@@ -485,11 +486,11 @@ def parameters(setting):
     capacitance = capacitances(setting)
     say("capacitance: " + ", ".join(f"{name} {value * 1e15:.1f} fF" for name, value in capacitance.items()))
     gain = gains(setting)
-    say(f"gain: charge amplifier {20 * np.log10(gain['gain'].min()):.1f} to {20 * np.log10(gain['gain'].max()):.1f} dB, "
-        f"S/H {20 * np.log10(gain['shgain'].min()):.1f} to {20 * np.log10(gain['shgain'].max()):.1f} dB over 0.27 to 0.83 V")
+    say(f"gain: charge amplifier {20 * np.log10(gain['gain'].min()):.1f} to {20 * np.log10(gain['gain'].max()):.1f} dB "
+        f"over 0.27 to 0.83 V, S/H {20 * np.log10(np.median(gain['shgain'])):.1f} dB at VCM")
     charge = injected_charge(setting, capacitance)
     say(f"injection: S1 leaves {charge * 1e15:.3f} fC on the summing node")
-    sh_level_gain = float(np.interp(setting.vcm, gain["shlevel"], gain["shgain"]))
+    sh_level_gain = float(np.median(gain["shgain"]))
     return model.Parameters(
         vp=setting.vp, vn=setting.vn, vcm=setting.vcm, temperature_c=setting.temp,
         cf=capacitance["cf"], csum=capacitance["csum"], ota_levels=gain["level"], ota_gain=gain["gain"],

@@ -6,6 +6,7 @@ import resource
 import sys
 
 import numpy as np
+from scipy import signal
 
 from . import blocks, measure, model, ngspice
 
@@ -100,7 +101,7 @@ def spectrum_record(corner, seconds=2.0, signal_hz=None, seed=1):
     terms, spectra = noise_figures(setting, capacitance)
     fs = model.SAMPLE_RATE_HZ
     count = int(2 ** np.round(np.log2(seconds * fs)))
-    signal_hz = signal_hz or 37 * fs / count * 7
+    signal_hz = signal_hz or 503 * fs / count
 
     # sampled noise with the folded density
     grid = np.geomspace(fs / count, fs / 2, 120)
@@ -117,23 +118,25 @@ def spectrum_record(corner, seconds=2.0, signal_hz=None, seed=1):
     table = np.linspace(-model.FULL_SCALE_FF, model.FULL_SCALE_FF, 281)
     output = np.interp(imbalance, table, model.transfer(table, parameters)) + noise
 
-    # windowed spectrum as a one-sided density
-    window = np.blackman(count)
-    amplitude = np.fft.rfft((output - output.mean()) * window)
-    density = 2 * np.abs(amplitude) ** 2 / (fs * np.sum(window ** 2))
-    near = (bins > 80) & (bins < 120) & (np.abs(bins - signal_hz) > 20)
-    measured = float(np.mean(density[near]))
+    # averaged one-sided density of the record, and of what is left once the sine is fitted out
+    # A segment mean taken out of a sine of unwhole periods leaks into the lowest bins, so only the
+    # record's own mean is taken out.
+    bins, density = signal.welch(output - output.mean(), fs, window="blackmanharris", nperseg=count // 16, detrend=False)
+    basis = np.column_stack([np.sin(2 * np.pi * signal_hz * time), np.cos(2 * np.pi * signal_hz * time), np.ones(count)])
+    residual = output - basis @ np.linalg.lstsq(basis, output, rcond=None)[0]
+    _, floor = signal.welch(residual, fs, window="blackmanharris", nperseg=count // 16, detrend=False)
+    measured = float(np.mean(floor[(bins > 50) & (bins < 200)]))
     sine_rms = model.FULL_SCALE_FF * model.sensitivity(parameters) / np.sqrt(2)
 
     print(f"model spectrum at {corner}: {count} samples at {fs / 1e3:g} kHz, {signal_hz:.2f} Hz full-scale sine, schematic blocks", flush=True)
-    print(f"  model density at 100 Hz {model.density_dbv(terms['density']):.2f} dBV/rtHz, record 80 to 120 Hz {model.density_dbv(measured):.2f} dBV/rtHz")
+    print(f"  model density at 100 Hz {model.density_dbv(terms['density']):.2f} dBV/rtHz, record 50 to 200 Hz with the sine fitted out {model.density_dbv(measured):.2f} dBV/rtHz")
     print(f"  terms: PH1 reset {terms['ph1_reset'] * 1e6:.0f} uV, PH2 {terms['ph2'] * 1e6:.0f} uV, S/H hold {terms['sh'] * 1e6:.0f} uV")
     print(f"  dynamic range {model.dynamic_range_db(model.sensitivity(parameters), terms['density']):.2f} dB, full-scale sine {sine_rms * 1e3:.1f} mV rms")
 
     # plot
     figure, axes = plt.subplots(figsize=(7, 4.2))
     shown = bins > 0
-    axes.semilogx(bins[shown], 10 * np.log10(density[shown]), lw=0.4, color="0.6", label="output record (sine and noise)")
+    axes.semilogx(bins[shown], 10 * np.log10(density[shown]), lw=0.6, color="0.55", label="output record, full-scale sine and noise")
     axes.semilogx(grid, 10 * np.log10(folded), lw=1.6, color="C0", label="model, sampled and folded by CDS")
     raw = spectra.frequency <= fs / 2
     axes.semilogx(spectra.frequency[raw], 10 * np.log10(spectra.transfer[raw]), lw=1.0, ls="--", color="C1", label="PH2 .noise before CDS and sampling")

@@ -1,0 +1,175 @@
+Readout model
+=============
+
+The readout model (seacap/model.py) predicts the held output of Seacap from a handful of parameters that block simulations measure at the same corner.
+It gives the sensitivity that the model_agreement row compares with the transistors, and the noise estimate that the noise row judges, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure it prints is a model estimate, and the noise says so in its row.
+
+Terms
+-----
+
+The output of one conversion follows the CDS charge balance of the readout paper ("A High Resolution and Large Dynamic Range Capacitive Readout Circuit for Micro-Electromechanical System Accelerometer", section II.B, Eq. (3) to (10)), with the corrections below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Physics
+     - Where its parameter comes from
+   * - charge transfer
+     - OUT = VCM + (VP − VN)·ΔC/CF, readout paper Eq. (10)
+     - CF, from an AC run of the core that drives CTR and reads the current into F
+   * - finite loop gain
+     - 1/(1 + 1/(A·β)) with β = CF/Csum, and the OTA input error ∫dV/A(V) over the swing for the nonlinearity
+     - A(V) at eight output levels from 0.27 to 0.83 V, Csum from the same AC run as CF
+   * - S/H gain
+     - flip-around S/H, 1/(1 + 1/(A\ :sub:`SH`·Ch/(Ch + Cp)))
+     - A\ :sub:`SH` at VCM, Ch and Cp from an AC run of the S/H summing node
+   * - S1 injection
+     - offset −q/CF, where q is the charge that S1 and its dummy leave on the summing node
+     - a 60 ns transient of the core as PH1E falls, with q summed over every capacitor of CTR
+   * - capacitor mismatch
+     - σ(ΔC/C) = 1 %·µm/√(area) for each cap_cmim, from the kit's capacitors_mod_mismatch.lib, which gives the gain spread of the four CF units and the spread of each trim code
+     - the drawn sizes (14.48 µm CF units, 1.14 × 1.15 µm trim units)
+   * - kT/C
+     - S1 opening onto Csum (√(kT·Csum)/CF at OUT), S2 onto CF (√(kT/CF)), the S/H reset switch onto Ch
+     - the capacitances above; printed for comparison only, since the switches are transistors in the .noise decks and their noise is already inside the phase terms
+   * - PH1 reset
+     - the charge on CTR frozen when S1 opens, over CF: Csum·v(CTR) − CF·v(F) − CT·v(TOP) − CB·v(BOT)
+     - .noise of the core in PH1
+   * - PH2
+     - the charge on the S/H summing node frozen at the end of PH2, over Ch, which carries the charge amplifier's output
+     - .noise of the core and the S/H in PH2
+   * - S/H hold
+     - OUT during the hold, read at the end of PH1
+     - .noise of the S/H in hold
+
+The OTA and switch noise of the two phases is folded into the held sample sequence at 128 kHz.
+The part common to PH1 and PH2 is one source seen twice, half a period apart, so at low frequency it is cancelled by |H|² = 4·sin²(πf·Ts/2), as in Eq. (12) of the readout paper.
+Sampling then folds every alias f + k·fs down to 100 Hz.
+White samples of rms σ give a one-sided density of 2σ²/fs, so −106 dBV/√Hz is 1.27 mV rms of white sample noise.
+The terms below are quoted in that form.
+
+The noise decks take the drawn core from its extraction, with the bias block, the trim array at code 0, the S/H and the sensor on their schematics, the estimated wire loads, the references through 1 kΩ with 20 pF, and 1 pF of bond pad on CTR, the most that the ports allow.
+In PH2 the summing node and, in hold, the S/H summing node hold only capacitors, so each gets a 1 TH inductor as a noiseless DC path.
+A resistor did not serve, because about 16 pA of gate current of S1's dummy at tt moved OUTCA by 0.16 V through 10 GΩ, and leakage railed it through 1 TΩ at ss_cold.
+Each noise run checks that both OTAs sit at VCM and that the bias runs before it trusts a spectrum.
+Each bench also runs an rppd resistor alone in .noise and fails unless it gives 4kTR within 10 %.
+The kit's rppd gave 1.000 of 4kTR at every corner (45.8 kΩ at tt, 50.1 kΩ at ss_cold and 41.7 kΩ at ff_hot).
+
+Benches
+-------
+
+Two command benches in signoff/seacap.toml run the block decks at every corner.
+Each writes its decks into the run's folder, includes the corner's header and the bench's netlist, and fails when a run or a figure fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Runs
+   * - noise
+     - density_dbv at 100 Hz, and the terms ph1_reset_uv, ph2_uv, sh_uv, ktc_s1_uv, ktc_s2_uv, ktc_sh_uv
+     - rppd check, capacitances, .noise in PH1 and PH2
+   * - model
+     - sensitivity_error_pct and dynamic_range_db, with sensitivity_mv_per_ff, transistor_sensitivity_mv_per_ff, noise_density_dbv, injection_offset_mv and gain_spread_pct
+     - the noise runs, the OTA gains, the S1 injection, and a transistor transfer of the core, the S/H, the clock generator and the bias with HOLD low, the sensor, the trim array at code 0 and 2 pF on OUT, at ΔC = −350, 0 and +350 fF, read 20 ns before CLK falls
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/seacap.toml noise`` and ``model`` at each corner, with the code of the commit that adds this page, the core extracted and the other blocks on their schematics.
+CPU is the figure cpu_s that each bench prints, the CPU time of the script and of its ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - noise (dBV/√Hz at 100 Hz)
+     - at most −106, stretch −110
+     - −108.39
+     - −110.33
+     - −106.52
+   * - PH1 reset, PH2, S/H hold (µV rms)
+     -
+     - 633, 235, 122
+     - 502, 196, 114
+     - 790, 282, 132
+   * - kT/C of S1, S2, S/H reset (µV rms at OUT)
+     -
+     - 163, 57, 64
+     - 137, 50, 56
+     - 196, 66, 75
+   * - model sensitivity (mV/fF)
+     -
+     - 0.70560
+     - 0.64239
+     - 0.78248
+   * - transistor sensitivity (mV/fF), three levels
+     -
+     - 0.70485
+     - 0.63744
+     - 0.78212
+   * - model_agreement (%)
+     - at most 2
+     - 0.106
+     - 0.776
+     - 0.047
+   * - dynamic_range (dB), stretch
+     - at least 94
+     - 93.23
+     - 94.36
+     - 92.26
+   * - S1 injection offset at OUT (mV)
+     -
+     - 0.65
+     - 0.17
+     - 1.71
+   * - CPU of the noise bench (s)
+     -
+     - 9 to 12
+     - 10
+     - 10
+   * - CPU of the model bench (s)
+     -
+     - 159
+     - 192
+     - 145
+
+The noise row is met at every corner, with 0.5 dB of margin at ff_hot, where the OTA's unity-gain noise frozen in PH1 is largest.
+The stretch rows noise_stretch and dynamic_range are met only at ss_cold.
+The PH1 reset term dominates at every corner, as the plan's noise budget foresaw (about 0.5 mV), so a larger Miller capacitor switched in during PH1 alone is the lever for the stretch rows.
+The three-level transistor transfer at ss_cold gives 0.4 % less than the 0.6402 mV/fF of the nine-level transfer bench, which the model meets within 0.34 %. The cause of that difference has not been examined.
+The charge amplifier's open-loop gain in the gain deck falls to 79.6 dB within 0.27 to 0.83 V at ff_hot, and stays above 85 dB at tt and 87 dB at ss_cold.
+
+Long records
+------------
+
+``make model-transfer`` runs the block decks at tt by ngspice alone, with the kit's corner lines and every block on its schematic, and passes 141 levels of ΔC from −350 to +350 fF through the model into build/model/transfer_tt.csv.
+``make model-spectrum`` passes a full-scale sine of 245.6 Hz through the model's transfer for 2.05 s at 128 kHz, adds sampled noise shaped to the folded density, and writes doc/plots/noise_spectrum.png.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Result at tt, schematic blocks
+   * - make model-transfer
+     - 0.70992 mV/fF, nonlinearity 0.0015 % of full scale, S1 offset 1.11 mV, gain spread 0.035 % (1σ), trim LSB spread 0.019 fF (1σ)
+   * - make model-spectrum
+     - −108.39 dBV/√Hz at 100 Hz by the model, −108.07 dBV/√Hz in the record from 50 to 200 Hz with the sine fitted out, dynamic range 93.28 dB
+
+.. image:: plots/noise_spectrum.png
+
+The plot comes from ``make model-spectrum`` at tt.
+The dashed curve is the PH2 spectrum before sampling, whose 1/f noise the CDS removes, and the flat line is the model's folded density.
+
+Planted fault
+-------------
+
+The fault input_pair_narrow (tests/faults/input_pair_narrow.patch) makes the input pair of the charge-amplifier OTA 1.2 µm wide in place of 5 µm, in the schematic and in the drawn core, and signoff rebuilds the layout with ``make layout``.
+On a patched copy the noise bench gave −107.16 dBV/√Hz at tt, −109.10 at ss_cold and −105.22 at ff_hot, so the noise row fails at ff_hot.
