@@ -72,3 +72,14 @@ sequencer: seq
 
 flow:
 	bash flow/run.sh
+
+# long records of the readout model, from block runs at tt with every block on its schematic
+.PHONY: model-transfer model-spectrum
+
+model-transfer:
+	mkdir -p build/model
+	$(PYTHON) -m seacap.readout transfer --corner tt
+
+model-spectrum:
+	mkdir -p build/model doc/plots
+	$(PYTHON) -m seacap.readout spectrum --corner tt
