@@ -35,8 +35,9 @@ benches/trim_sources.sp: seacap/trimdeck.py
 test:
 	$(PYTHON) -m pytest -v tests
 
-# transfer curve of the whole circuit at tt
-curve: seq
+# transfer curve of the whole circuit at tt, by signoff sim
+curve: seq benches
+	test -f build/gds/seacap_ca.gds || $(MAKE) layout
 	$(PYTHON) -m seacap.curve --corner tt
 
 # shortest benches at the crossings of the specification's ranges, once, outside CI
@@ -63,3 +64,17 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/seacap_ca.gds doc/plots/seacap_ca_layout.png
+
+# plots and datasheet table of a sign-off run: make plots datasheet SIGNOFF=folder RUN="the run that made it"
+.PHONY: plots datasheet
+
+SIGNOFF ?= build/signoff/seacap
+SIGNOFF_CA ?= build/signoff/seacap_ca
+
+plots:
+	@test -n "$(RUN)" || { echo 'plots: give RUN="the run that made $(SIGNOFF)"'; exit 1; }
+	$(PYTHON) -m seacap.plots $(SIGNOFF) --run "$(RUN)" --out doc/plots
+
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: give RUN="the run that made $(SIGNOFF)"'; exit 1; }
+	$(PYTHON) -m seacap.datasheet $(SIGNOFF) --ca $(SIGNOFF_CA) --run "$(RUN)" --out doc/datasheet_results.rst

@@ -3,93 +3,156 @@
 import argparse
 import os
 import pathlib
+import queue
 import re
+import subprocess
 import sys
+import threading
 import time as clock
 
 import numpy as np
 
-from . import measure, ngspice, post
+from . import measure, ngspice, plots, post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PLATES = {"vp": 1.0, "vn": 0.1}
+CONFIG = ROOT / "signoff" / "seacap.toml"
+BENCH = ROOT / "benches" / "transfer.sp"
+
+# CPU time of a whole-circuit run for each simulated microsecond, from a run of this bench at tt
+CPU_SECONDS_PER_US = 7.5
+
+# seconds between progress lines
+PROGRESS_S = 30
 
 
-def hand_deck(bench, corner, netlists):
-    """A bench deck made runnable by ngspice alone: models, corner parameters and the sequencer's cells first."""
-    settings = ngspice.CORNERS[corner]
-    lines = bench.read_text().splitlines()
-    title, body = lines[0], lines[1:]
-
-    # make the bench's own includes absolute
-    def absolute(match):
-        return f"{match[1]} {(bench.parent / match[2]).resolve()}"
-
-    body = [re.sub(r"(?i)^(\.include)\s+(\S+)", absolute, line) for line in body]
-    cells = ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    header = [title, *ngspice.model_lines(corner), f".include {cells}", *(f".include {path.resolve()}" for path in netlists),
-              f".param vdd={settings['vdd']}", *(f".param {name}={value}" for name, value in PLATES.items()),
-              ".option method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15"]
-    return "\n".join(header + body) + "\n"
+def stop_time_us(deck):
+    """The length of the deck's transient in us."""
+    match = re.search(r"(?im)^\s*tran\s+\S+\s+([0-9.]+)u\b", pathlib.Path(deck).read_text())
+    if not match:
+        raise RuntimeError(f"{deck} has no tran line with a stop time in us")
+    return float(match[1])
 
 
-def plot(x, y, slope, intercept, path, corner):
-    import matplotlib
+def descendants(parent):
+    """Process ids below a process, read from /proc."""
+    children = {}
+    for stat in pathlib.Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        fields = text[text.rindex(")") + 2:].split()
+        children.setdefault(int(fields[1]), []).append(int(stat.parent.name))
+    found, waiting = [], [parent]
+    while waiting:
+        below = children.get(waiting.pop(), [])
+        found += below
+        waiting += below
+    return found
 
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
 
-    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5, 5), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
-    upper.plot(x, y * 1e3, "o-", color="tab:blue")
-    upper.set_ylabel("held OUT (mV)")
-    upper.set_title(f"Seacap transfer, whole circuit, schematic, {corner}")
-    upper.grid(True)
-    lower.plot(x, (y - (slope * x + intercept)) * 1e3, "o-", color="tab:red")
-    lower.set_xlabel("dC = CT - CB (fF)")
-    lower.set_ylabel("residual (mV)")
-    lower.grid(True)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
+def ngspice_cpu_seconds(parent):
+    """User and system CPU seconds of the ngspice runs below a process, or None while none runs."""
+    total, seen = 0.0, False
+    for pid in descendants(parent):
+        try:
+            text = pathlib.Path(f"/proc/{pid}/stat").read_text()
+        except OSError:
+            continue
+        if "(ngspice)" not in text:
+            continue
+        fields = text[text.rindex(")") + 2:].split()
+        total += (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        seen = True
+    return total if seen else None
+
+
+def simulate(corner, length_us):
+    """Run the transfer bench under signoff sim, echoing its output and printing progress every PROGRESS_S."""
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "transfer", "--corner", corner]
+    print(f"curve: {' '.join(command)}", flush=True)
+    expected_cpu = CPU_SECONDS_PER_US * length_us
+    print(f"curve: {length_us:g} us of transient, about {expected_cpu / 60:.0f} CPU-minutes of ngspice", flush=True)
+    try:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise RuntimeError("signoff is not on PATH") from None
+
+    # echo signoff's lines from a thread so that progress can be printed between them
+    lines = queue.Queue()
+    reader = threading.Thread(target=lambda: [lines.put(line) for line in process.stdout] + [lines.put(None)], daemon=True)
+    reader.start()
+    wall_started = clock.time()
+    started = clock.monotonic()
+    next_report = started + PROGRESS_S
+    while True:
+        try:
+            line = lines.get(timeout=max(0.1, next_report - clock.monotonic()))
+        except queue.Empty:
+            line = ""
+        if line is None:
+            break
+        if line:
+            print(f"  {line.rstrip()}", flush=True)
+        if clock.monotonic() >= next_report:
+            next_report += PROGRESS_S
+            elapsed = (clock.monotonic() - started) / 60
+            cpu = ngspice_cpu_seconds(process.pid)
+            if cpu is None:
+                print(f"curve: {elapsed:.1f} min, ngspice not running", flush=True)
+            else:
+                print(f"curve: {elapsed:.1f} min, ngspice {cpu / 60:.1f} of about {expected_cpu / 60:.0f} CPU-minutes, "
+                      f"near {min(cpu / CPU_SECONDS_PER_US, length_us):.0f} of {length_us:g} us", flush=True)
+    code = process.wait()
+    minutes = (clock.monotonic() - started) / 60
+    if code != 0:
+        raise RuntimeError(f"signoff sim exited with {code} after {minutes:.1f} min")
+    print(f"curve: signoff sim done in {minutes:.1f} min", flush=True)
+    return wall_started
+
+
+def run_label(corner):
+    """The run as the plot names it: the bench, the corner and the commit."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"make curve, signoff sim of the transfer bench at {corner}"
+    return f"make curve, signoff sim of the transfer bench at {corner}, commit {commit}" + (" with local changes" if changed else "")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
-    parser.add_argument("--out", default="build/curve", help="run folder")
     parser.add_argument("--png", default="doc/plots/transfer_tt.png", help="plot to write")
+    parser.add_argument("--run", help="run label in the plot's title (default: the bench, corner and commit)")
+    parser.add_argument("--plot-only", action="store_true", help="plot the last signoff sim run without running it")
     options = parser.parse_args(argv)
+    folder = ROOT / "build" / "signoff" / f"{CONFIG.stem}.sim.transfer"
+    record = folder / "spec" / "transfer" / options.corner / "transfer.txt"
 
-    # assemble and run the transfer bench
-    netlist = ROOT / "build" / "seq" / "seacap_seq.sp"
-    if not netlist.is_file():
-        print(f"curve: {netlist} is missing: run make first", file=sys.stderr)
-        return 1
-    folder = pathlib.Path(options.out) / options.corner
-    deck = hand_deck(ROOT / "benches" / "transfer.sp", options.corner, [netlist])
-    print(f"curve: running the transfer bench at {options.corner} in {folder}", flush=True)
-    started = clock.process_time()
+    # run the bench, then check that the record is this run's own
     try:
-        ngspice.run(deck, folder, "transfer", minutes=30)
-        time, vectors = ngspice.read_wrdata(folder / "transfer.txt", post.COLUMNS["transfer"])
-        x, y = post.transfer_levels(time, vectors)
-    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        if not options.plot_only:
+            started = simulate(options.corner, stop_time_us(BENCH))
+            if not record.is_file() or record.stat().st_mtime < started:
+                raise RuntimeError(f"{record} was not written by this run")
+        curves = plots.transfer(folder, options.png, options.run or run_label(options.corner), [options.corner])
+    except (RuntimeError, plots.PlotError, ngspice.SimulationError, measure.MeasurementError) as error:
         print(f"curve: failed: {error}", file=sys.stderr)
         return 1
-    print(f"curve: ngspice done ({os.times().children_user + clock.process_time() - started:.0f} s of CPU)", flush=True)
 
     # print the table
-    slope, intercept = measure.fit_line(x, y)
-    print(f"\n{'dC (fF)':>9} {'OUT (mV)':>10} {'fit (mV)':>10} {'residual (mV)':>14}")
-    for level, value in zip(x, y):
-        fitted = slope * level + intercept
-        print(f"{level:9.1f} {value * 1e3:10.2f} {fitted * 1e3:10.2f} {(value - fitted) * 1e3:14.3f}")
+    _, x, y, slope, intercept, residual = curves[0]
+    print(f"\n{'dC (fF)':>9} {'OUT (mV)':>10} {'fit (mV)':>10} {'residual (%FS)':>15}")
+    for level, value, deviation in zip(x, y, residual):
+        print(f"{level:9.1f} {value * 1e3:10.2f} {(slope * level + intercept) * 1e3:10.2f} {deviation:15.4f}")
     print(f"\nsensitivity = {slope * 1e3:.4f} mV/fF")
-    print(f"nonlinearity = {measure.nonlinearity_pct(x, y, post.FULL_SCALE_FF):.4f} % of full scale")
+    print(f"nonlinearity = {np.max(np.abs(residual)):.4f} % of full scale")
     print(f"intercept = {intercept * 1e3:.2f} mV")
-
-    plot(x, y, slope, intercept, pathlib.Path(options.png), options.corner)
-    print(f"curve: wrote {options.png}")
+    print(f"curve: wrote {options.png} from {record.parent}")
     return 0
 
 

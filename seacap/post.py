@@ -23,11 +23,26 @@ PDPULSE_COUNT = 6
 
 COLUMNS = {
     "transfer": ["clk", "out", "dcff", "pd", "ready"],
-    "wakeup": ["clk", "out", "pd", "ready"],
+    "wakeup": ["clk", "out", "pd", "ready", "hold"],
     "trim": ["clk", "out", "dcff", "trim_sign", *(f"trim{bit}" for bit in range(7))],
     "core": ["clk", "outca", "dcff"],
     "pdpulse": ["clk", "pd", "ready", "hold"],
 }
+
+# Records made before HOLD was saved lack the last column, and are still read for their figures.
+EARLIER_COLUMNS = {"wakeup": ["clk", "out", "pd", "ready"]}
+
+
+def read_record(path, bench):
+    """The scale and vectors of a bench's record, in the columns of the bench or of its earlier version."""
+    columns = COLUMNS[bench]
+    earlier = EARLIER_COLUMNS.get(bench)
+    if earlier and pathlib.Path(path).is_file():
+        with open(path) as stream:
+            first = next((line for line in stream if line.strip()), "")
+        if len(first.split()) == 2 * len(earlier):
+            columns = earlier
+    return ngspice.read_wrdata(path, columns)
 
 
 def reads(time, vectors):
@@ -273,7 +288,7 @@ def main(argv=None):
     path = pathlib.Path(options.dir) / f"{options.bench}.txt"
     print(f"{options.bench}: reading {path}", flush=True)
     try:
-        time, vectors = ngspice.read_wrdata(path, COLUMNS[options.bench])
+        time, vectors = read_record(path, options.bench)
         if options.bench == "trim":
             if options.vdd is None:
                 parser.error("give --vdd or set SIGNOFF_VDD")

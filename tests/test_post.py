@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from seacap import measure, post, trimdeck
+from seacap import measure, ngspice, post, trimdeck
 
 PERIOD = 7.8125e-6
 VCM = 0.55
@@ -302,6 +302,47 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "sensitivity_mv_per_ff = 0.71" in printed
     assert "ready_clocks = 8" in printed
+
+
+def wakeup_with_hold():
+    """The wake-up record with HOLD high for the two clocks after PD release."""
+    time, vectors = wakeup_record(2e-6)
+    vectors["hold"] = np.where((time > 1e-6) & (time < 0.5e-6 + 2 * PERIOD + 1e-6), 1.2, 0.0)
+    return time, vectors
+
+
+def test_wakeup_record_with_hold(tmp_path, capsys):
+    time, vectors = wakeup_with_hold()
+    write_record(tmp_path / "wakeup.txt", time, vectors, post.COLUMNS["wakeup"])
+    read_time, read = post.read_record(tmp_path / "wakeup.txt", "wakeup")
+    assert list(read) == ["clk", "out", "pd", "ready", "hold"]
+    assert np.allclose(read["hold"], vectors["hold"]) and np.allclose(read["ready"], vectors["ready"])
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) == 0
+    assert "ready_clocks = 6" in capsys.readouterr().out
+
+
+def test_wakeup_record_from_before_hold_was_saved(tmp_path, capsys):
+    print("post: a wake-up record of four vectors reads without HOLD", flush=True)
+    time, vectors = wakeup_with_hold()
+    write_record(tmp_path / "wakeup.txt", time, vectors, ["clk", "out", "pd", "ready"])
+    _, read = post.read_record(tmp_path / "wakeup.txt", "wakeup")
+    assert "hold" not in read
+    assert np.allclose(read["ready"], vectors["ready"])
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) == 0
+    assert "ready_clocks = 6" in capsys.readouterr().out
+
+
+def test_wakeup_record_of_three_vectors_fails(tmp_path):
+    time, vectors = wakeup_with_hold()
+    write_record(tmp_path / "wakeup.txt", time, vectors, ["clk", "out", "pd"])
+    with pytest.raises(ngspice.SimulationError):
+        post.read_record(tmp_path / "wakeup.txt", "wakeup")
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) == 1
+
+
+def test_wakeup_record_missing_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        post.read_record(tmp_path / "wakeup.txt", "wakeup")
 
 
 def test_main_fails_on_a_missing_file(tmp_path):
