@@ -18,8 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "seacap.toml"
 BENCH = ROOT / "benches" / "transfer.sp"
 
-# CPU time of a whole-circuit run for each simulated microsecond, from a run of this bench at tt
-CPU_SECONDS_PER_US = 7.5
+# CPU time of ngspice for each simulated microsecond, from a run of this bench at tt on a loaded machine
+CPU_SECONDS_PER_US = 10.0
 
 # seconds between progress lines
 PROGRESS_S = 30
@@ -51,6 +51,8 @@ def descendants(parent):
     return found
 
 
+# signoff starts ngspice with norefvalue set, and the deck writes its record only once the transient ends, so
+# nothing shows how far the run has got. The CPU time of ngspice at a known rate stands in for it.
 def ngspice_cpu_seconds(parent):
     """User and system CPU seconds of the ngspice runs below a process, or None while none runs."""
     total, seen = 0.0, False
@@ -102,7 +104,7 @@ def simulate(corner, length_us):
                 print(f"curve: {elapsed:.1f} min, ngspice not running", flush=True)
             else:
                 print(f"curve: {elapsed:.1f} min, ngspice {cpu / 60:.1f} of about {expected_cpu / 60:.0f} CPU-minutes, "
-                      f"near {min(cpu / CPU_SECONDS_PER_US, length_us):.0f} of {length_us:g} us", flush=True)
+                      f"an estimated {min(cpu / CPU_SECONDS_PER_US, length_us):.0f} of {length_us:g} us", flush=True)
     code = process.wait()
     minutes = (clock.monotonic() - started) / 60
     if code != 0:
@@ -134,12 +136,13 @@ def main(argv=None):
     record = folder / "spec" / "transfer" / options.corner / "transfer.txt"
 
     # run the bench, then check that the record is this run's own
+    label = options.run or run_label(options.corner)
     try:
         if not options.plot_only:
             started = simulate(options.corner, stop_time_us(BENCH))
             if not record.is_file() or record.stat().st_mtime < started:
                 raise RuntimeError(f"{record} was not written by this run")
-        curves = plots.transfer(folder, options.png, options.run or run_label(options.corner), [options.corner])
+        curves = plots.transfer(folder, options.png, label, [options.corner])
     except (RuntimeError, plots.PlotError, ngspice.SimulationError, measure.MeasurementError) as error:
         print(f"curve: failed: {error}", file=sys.stderr)
         return 1

@@ -197,6 +197,7 @@ def table(runs, pending):
     lines, reasons, sources = [], [], []
     for config, folder, label in runs:
         name = config["name"]
+        # read the run's verdict and figures
         folder = pathlib.Path(folder)
         present = folder.is_dir()
         if present:
@@ -208,6 +209,7 @@ def table(runs, pending):
             print(f"datasheet: {name}: {folder} is missing, so its rows are not in this run", flush=True)
         sources.append((name, label if present else "not in this run", verdict))
 
+        # fill one line for each row
         for row in config["rows"]:
             bench = row["figure"].split(".")[0]
             if bench not in SOURCES:
@@ -255,6 +257,8 @@ def main(argv=None):
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     parser.add_argument("--out", default="doc/datasheet_results.rst")
     options = parser.parse_args(argv)
+
+    # read both configurations and write the table
     try:
         runs = [(configuration(ROOT / "signoff" / "seacap.toml"), options.signoff, options.run),
                 (configuration(ROOT / "signoff" / "seacap_ca.toml"), options.ca, options.run_ca or options.run)]

@@ -78,6 +78,8 @@ def cancelled_by_code(time, vectors, vdd):
     codes = [post.trim_code(logic["trim_sign"][index], [logic[f"trim{bit}"][index] for bit in range(7)])
              for index in range(len(taken))]
     levels = dict(measure.last_of_each_level(list(zip(imbalance, codes)), held))
+
+    # take the sensitivity from the dC levels at code 0
     untrimmed = sorted((key[0], value) for key, value in levels.items() if key[1] == 0)
     if len(untrimmed) < 2 or (0.0, 0) not in levels:
         raise measure.MeasurementError("the trim record needs dC = 0 and another dC at code 0")
@@ -133,6 +135,7 @@ def transfer(signoff, path, run, corners=None):
         print(f"plots: transfer at {corner}: {slope * 1e3:.4f} mV/fF, "
               f"largest residual {np.max(np.abs(curves[-1][5])):.4f} % of full scale", flush=True)
 
+    # draw the curves and their residuals
     figure, (upper, lower) = axes(2, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     for corner, x, y, slope, _, residual in curves:
         upper.plot(x, y * 1e3, "o-", markersize=4, label=f"{corner}, {slope * 1e3:.4f} mV/fF")
@@ -156,6 +159,7 @@ def wakeup(signoff, path, run, corner="tt"):
     release = post.power_down_release(time, vectors)
     settled = release + figures["time_us"] * 1e-6
 
+    # draw one panel for each signal
     names = ["out", "pd", "ready", "hold"]
     figure, panels = axes(len(names), sharex=True, gridspec_kw={"height_ratios": [3, 1, 1, 1]})
     for name, panel in zip(names, panels):
@@ -186,6 +190,7 @@ def trim(signoff, path, run, corners=None):
         print(f"plots: trim at {corner}: largest carry step {largest:.3f} fF, "
               f"full scale {cancelled.get(127, float('nan')):.1f} and {cancelled.get(-127, float('nan')):.1f} fF", flush=True)
 
+    # draw the codes and the carry steps
     figure, (left, right) = axes(1, 2)
     labels = [f"{code} to {code + 1}" for code in CARRIES]
     for index, (corner, cancelled, steps) in enumerate(results):
@@ -194,10 +199,10 @@ def trim(signoff, path, run, corners=None):
             right.plot(np.arange(len(CARRIES)) + 0.1 * index, steps[sign], marker, markersize=4, color=line.get_color(),
                        label=f"{corner}, sign {'+' if sign > 0 else '-'}")
     left.set_xlabel("trim code (sign bit as minus)")
-    left.set_ylabel("cancelled imbalance (fF)")
+    left.set_ylabel("cancelled imbalance, as dC (fF)")
     left.legend(fontsize=8)
     left.grid(True)
-    right.axhline(TRIM_UNIT_LIMIT_FF, color="tab:red", linewidth=0.8)
+    right.axhline(TRIM_UNIT_LIMIT_FF, color="tab:red", linewidth=0.8, label="trim_unit limit")
     right.axhline(0, color="black", linewidth=0.6)
     right.set_xticks(range(len(CARRIES)), labels, rotation=60, fontsize=7)
     right.set_ylabel("carry step (fF)")

@@ -1,9 +1,12 @@
 """Tests of the sign-off run plots"""
 
+import os
+import subprocess
+
 import numpy as np
 import pytest
 
-from seacap import measure, plots, post
+from seacap import curve, measure, plots, post
 from test_post import NOMINAL_WEIGHTS, transfer_record, trim_record, wakeup_record, write_record
 
 LEVELS = np.linspace(-350, 350, 9)
@@ -155,3 +158,21 @@ def test_garbled_record_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "transfer.txt").write_text("0 1 0 1 0 1 0 1 0 1\n1e-9 1 1e-9 nonsense 1e-9 2 1e-9 0 1e-9 0\n")
     assert plots.main([str(tmp_path), "--run", "test run", "--out", str(tmp_path / "plots")]) == 1
+
+
+def test_curve_reads_the_length_of_the_transfer_bench(tmp_path):
+    print("curve: length of the transfer bench", flush=True)
+    assert curve.stop_time_us(curve.BENCH) == pytest.approx(98.275)
+    (tmp_path / "deck.sp").write_text("* no transient\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RuntimeError, match="no tran line"):
+        curve.stop_time_us(tmp_path / "deck.sp")
+
+
+def test_curve_sees_no_ngspice_below_a_process_without_one():
+    sleeper = subprocess.Popen(["sleep", "5"])
+    try:
+        assert curve.ngspice_cpu_seconds(os.getpid()) is None
+        assert sleeper.pid in curve.descendants(os.getpid())
+    finally:
+        sleeper.kill()
+        sleeper.wait()

@@ -128,7 +128,11 @@ You need a Debian machine with ngspice, Yosys (with read_slang built in), KLayou
 Only a verdict of SIGNOFF PASS, the last line that `signoff` prints, is signed off.
 Every Python package that the specification names (numpy, scipy, matplotlib, gdstk) is served by PyPI, so none is replaced.
 
-Run the main job, the ΔC-to-output transfer curve of the whole circuit at tt, printed as a table and saved as doc/plots/transfer_tt.png:
+Run the main job, the ΔC-to-output transfer curve of the whole circuit at tt.
+It runs `signoff sim signoff/seacap.toml transfer --corner tt`, so the charge-amplifier core is simulated from its extraction, and it builds the layout first if build/gds/seacap_ca.gds is missing.
+The transient takes about 17 minutes (16.6 CPU-minutes of ngspice at tt on this machine while other runs shared it).
+ngspice prints nothing while it runs under signoff, so every 30 s the job prints the elapsed minutes, the CPU-minutes of ngspice against the expected total, and the simulated time that this suggests.
+At the end it prints signoff's rows, a table of OUT at each ΔC level with its fit and residual, the sensitivity and the nonlinearity, and draws doc/plots/transfer_tt.png from the run folder build/signoff/seacap.sim.transfer/spec/transfer/tt:
 
     bash scripts/setup.sh && make curve
 
