@@ -31,6 +31,9 @@ SOURCES = {
 
 STATUS = {"pass": "met", "fail": "unmet", "error": "unmet"}
 
+# units of the conditions of an 'at' row
+CONDITION_UNITS = {"temp": "°C", "vdd": "V"}
+
 
 class DatasheetError(RuntimeError):
     """An input of the datasheet is missing or cannot be read."""
@@ -143,9 +146,9 @@ def limit_text(row):
     if low is None and high is None:
         raise DatasheetError(f"row {row['name']} has no limit")
     if low is not None and high is not None:
-        text = f"exactly {number(low)}" if low == high else f"{number(low)} to {number(high)}"
+        text = f"exactly {low:g}" if low == high else f"{low:g} to {high:g}"
     else:
-        text = f"at most {number(high)}" if high is not None else f"at least {number(low)}"
+        text = f"at most {high:g}" if high is not None else f"at least {low:g}"
     if row.get("corners"):
         text += " at " + ", ".join(row["corners"])
     return text
@@ -154,7 +157,7 @@ def limit_text(row):
 def row_label(row):
     label = row["name"] + (f" ({row['unit']})" if row.get("unit") else "")
     for key, points in (row.get("at") or {}).items():
-        label += f", at {key} " + " / ".join(map(str, points))
+        label += ", at " + " / ".join(map(str, points)) + " " + CONDITION_UNITS.get(key, key)
     return label + (", stretch" if row.get("stretch") else "")
 
 

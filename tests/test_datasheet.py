@@ -67,6 +67,7 @@ def test_table_figures_of_the_case():
     assert lines["offset"][2:5] == ["0.3200", "", ""]
     assert lines["offset"][1] == "at most 20 at tt"
     assert lines["leak"][2:5] == ["0.2400 / 11.00", "0.04100 / 2.200", "1.600 / 65.00"]
+    assert lines["leak"][0] == "leak (nA), at -20 / 85 °C"
     assert lines["margin"][2:5] == ["70.50", "58.00", "65.90"]
     assert lines["ready"][1] == "exactly 6"
     assert lines["ready"][2:5] == ["6", "6", "6"]
