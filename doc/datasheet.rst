@@ -173,13 +173,26 @@ Results
 
 Every row of the specification and every row of the project is listed with its figure at each corner.
 A cell holds the worst value at that corner against the row's limit, or every value where the row is taken at several temperatures.
-An empty cell is a corner at which the limit is not stated.
-The Source column says what was simulated:
+An empty cell is a corner at which the limit is not stated, or a row of a configuration that the run did not include.
+The Source column says what was simulated.
 
-* extracted core: the whole circuit on transistors, with the charge-amplifier core from its extraction and the other blocks on their schematics with estimated wire loads;
-* schematic: the block or blocks of that bench on their schematics;
-* model: the Python model of the readout. The noise rows are an estimate, because ngspice has no periodic noise analysis, so the transistor .noise spectra are folded by the model;
-* RTL and flow: the sequencer's RTL benches and its run through the kit's OpenROAD flow.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Source
+     - Simulated
+   * - extracted core
+     - the whole circuit on transistors, with the charge-amplifier core from its extraction and the other blocks on their schematics with estimated wire loads
+   * - schematic
+     - the blocks of that bench on their schematics
+   * - model
+     - the Python model of the readout, whose parameters come from block simulations at the same corner
+   * - RTL, flow
+     - the sequencer's RTL benches, and its run through the kit's OpenROAD flow
+
+The noise rows are an estimate and not a simulation of the clocked circuit, because ngspice has no periodic noise analysis.
+Their figure comes from the transistor .noise spectra of both amplifiers, folded by the model.
 
 The Run column names the sign-off configuration whose run made the figure, and the first table gives that run.
 A row whose status is not met is printed with its reason from the project's list of open items.
