@@ -106,6 +106,19 @@ def test_cancelled_imbalance_of_each_code():
     assert codes[127] == pytest.approx(127 * 1.07, rel=1e-4)
 
 
+def test_cancelled_imbalance_of_a_swapped_sign():
+    _, codes = plots.cancelled_by_code(*trim_record(sign_of_trim=-1), vdd=1.2)
+    assert codes[1] == pytest.approx(-1.07, rel=1e-4)
+    assert codes[-127] == pytest.approx(127 * 1.07, rel=1e-4)
+
+
+def test_cancelled_imbalance_without_a_second_dc_fails():
+    time, vectors = trim_record()
+    vectors["dcff"] = np.zeros(time.size)
+    with pytest.raises(measure.MeasurementError, match="another dC"):
+        plots.cancelled_by_code(time, vectors, vdd=1.2)
+
+
 def test_transfer_plot_of_two_corners(tmp_path):
     print("plots: transfer plot from a two-corner folder", flush=True)
     for corner, sensitivity in (("ss_cold", 0.64e-3), ("tt", 0.71e-3)):
