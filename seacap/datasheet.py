@@ -263,6 +263,8 @@ def main(argv=None):
 
     # read both configurations and write the table
     try:
+        if not pathlib.Path(options.signoff, "spec").is_dir():
+            raise DatasheetError(f"{options.signoff} holds no sign-off run of signoff/seacap.toml")
         runs = [(configuration(ROOT / "signoff" / "seacap.toml"), options.signoff, options.run),
                 (configuration(ROOT / "signoff" / "seacap_ca.toml"), options.ca, options.run_ca or options.run)]
         text = render(runs, read_pending(options.pending), options.run)
