@@ -71,7 +71,7 @@ Each run's own record is build/signoff/NAME/spec/table.md, with one value for ea
 
 ![Transfer curve at tt](doc/plots/transfer_tt.png)
 
-The plot comes from `make curve` on commit 0e6d3a5 (the transfer bench at tt run by ngspice alone, with every block on the schematic and the first version of the reset delay): 0.7092 mV/fF and 0.0028 % of full scale.
+The plot comes from `make curve` on commit 4fc3e13 (the transfer bench at tt through `signoff sim`, with the core extracted): 0.7049 mV/fF and 0.0031 % of full scale.
 
 ## Charge-amplifier core layout
 
@@ -152,6 +152,20 @@ Run the crossings of the specification's ranges once, outside CI (about 20 minut
 
     make crossings
 
+Run the long records of the readout model at tt (under a minute each), the full transfer over 141 ΔC levels and a 2 s output spectrum of a full-scale sine, which draws doc/plots/noise_spectrum.png (results in doc/model.rst):
+
+    make model-transfer model-spectrum
+
+Run the sequencer's Icarus benches (seconds) and its OpenROAD flow (about 2 minutes on 2 cores):
+
+    make sequencer flow
+
+Draw the datasheet's curves and regenerate its results table from a whole sign-off's folders, naming the run that made them:
+
+    make plots datasheet SIGNOFF=build/signoff/seacap SIGNOFF_CA=build/signoff/seacap_ca RUN="the run"
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## CI time
 
 The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME, and is over the aim of 30 minutes and 200 CPU-minutes.
@@ -180,7 +194,7 @@ signoff starts the runs in its own order, with the transfer runs and the offset 
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/.
+Every bench is a plain ngspice deck in benches/, except the four command benches (noise, model, sequencer, flow), which write and run their own decks or tools.
 The whole-circuit benches include benches/macro_fixture.sp, which holds the sources (benches/sources_fixture.sp) and the sensor (benches/sensor_fixture.sp).
 The sources are CLK with 2 ns edges through 1 kΩ, PD through 1 kΩ, and VP, VN and VCM each through 1 kΩ with 20 pF of decoupling.
 The sensor is two 2.63 pF plates with 1.32 pF of back capacitance each, with ΔC stepped by a charge-conserving element, and OUT is loaded with 2 pF.
@@ -199,9 +213,20 @@ PD is released 1 µs into each run, and HOLD keeps PH1 for the first two clocks.
 | stability | loop phase margin of each OTA in its phase configuration, by Middlebrook's method, each biased by its own bias block and with 1 pF on CTR |
 | startup | bias output current from PD release until it stays within 5 % |
 | clkgen | non-overlap, early lead, edges, reset release and power-down current of the clock generator alone (no row) |
+| noise | command bench (seacap/readout.py): .noise of the extracted core in PH1 and PH2 and of the S/H in hold, each with its switches as transistors, the bias block and 1 pF on CTR, folded by the CDS transfer and by sampling in seacap/model.py into the density at OUT at 100 Hz; an estimate, because ngspice has no periodic noise analysis (doc/model.rst) |
+| model | command bench: the model's sensitivity from block runs at the same corner (CF and Csum from an AC run of the extracted core, the OTA gains over the output range, the charge that S1 injects), against a transistor transfer of the core, the S/H, the clock generator and the bias at ΔC = −350, 0 and +350 fF; and the dynamic range over the model's noise |
+| sequencer | command bench (seacap/sequencer.py): the self-checking Icarus testbench against a reference model over every COUNT with PD asserted and released at seeded points, and the reset test that counts unknown outputs after PD, each on the RTL and on the synthesised gates with the kit's cell models |
+| flow | command bench (flow/run.sh): the sequencer through the kit's stock OpenROAD flow with slow and fast corners, then timed at each corner with a 5 % derate on the final layout; route violations and the worst setup and hold slack |
 | core | the drawn core alone (signoff/seacap_ca.toml), clocked by the clock generator and biased by the bias block with HOLD low, with the sensor, the trim array and the S/H as its load: OUTCA at the end of each PH2 over nine ΔC levels, and its nonlinearity |
 
 The held output is read 20 ns before CLK falls. The sample read there was taken in the PH2 before it, so the scripts pair each read with the ΔC of that PH2.
 The core's output is read 20 ns before CLK rises, at the end of the PH2 that integrated it.
 
-Two planted faults check that the sign-off catches a designer's slip, each a patch in tests/faults/ that signoff applies to a copy: a CF unit drawn the other way round, so that its bottom plate lands on CTR (caught by LVS), and the Miller capacitor wired past the nulling resistor (caught by the PH1 phase margin).
+Four planted faults check that the sign-off catches a designer's slip, each a patch in tests/faults/ that signoff applies to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cf_unit_flipped (signoff/seacap_ca.toml) | a CF unit drawn the other way round, so that its bottom plate lands on CTR | LVS |
+| nulling_resistor_bypassed | the Miller capacitor wired past the nulling resistor | the PH1 phase margin (stability_reset) |
+| input_pair_narrow | the charge amplifier's input pair drawn 1.2 µm wide in place of 5 µm, in the schematic and the layout | the noise estimate at ff_hot (noise) |
+| ready_one_clock_early | READY compared with one less than the clamped COUNT | the self-checking Icarus bench (sequencer_bench) |
