@@ -181,6 +181,7 @@ ngspice takes its least time step as 1e-11 of the largest, so a 5 ns cap lets th
 A 50 ns cap ran the offset bench at tt 28 % faster with 100 ohm references, but stopped at 12.2 us once the references had their decoupling.
 A 200 ns cap, chgtol of 1e-14 and reltol of 3e-4 each stopped at tt, every time naming node vp.
 Without the sequencer the core bench ran 52 % faster at tt with the default chgtol and the 10 ns print step as its only cap, within 0.02 mV of the same reads (hand runs of its deck), but the whole circuit with the default chgtol stopped 77 ns after PD release, as the sequencer's cells start on VDDL.
+With the 0.01 fF node capacitance floor that the PD pulse bench now carries, a 20 ns cap ran one offset sample at tt in 193 s against 280 s, within 0.6 uV of the same read, and the wake-up deck at ss_cold ran through, but the transfer, trim and PD pulse decks at ss_cold all stopped at the CLK rise 78.625 us into the record, naming node vp (hand runs of the clean-clone run's decks).
 The cap and the solver options are therefore unchanged, and the sign-off stays above its time budget (README).
 
 Bench fixture
