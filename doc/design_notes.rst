@@ -132,6 +132,7 @@ A node capacitance floor carries the bench through.
 With ``.option cshunt=1e-17``, which puts 0.01 fF from every node to ground, a hand run of that run's deck at ss_cold ran to the end of its 235.9 us record with 0 wrong outcomes (1731 s of CPU).
 Backward Euler integration (maxord = 1) was tried first and reached only 24 us in 12 minutes.
 The PD pulse deck now sets the floor itself, because it is far below any wire's capacitance and only this deck needed it.
+Hand runs of the bench with ``signoff sim`` then gave 0 wrong outcomes at tt and ff_hot, and the clean-clone run of commit 788b2ab gave 0 at every corner.
 
 Summing node
 ------------

@@ -84,7 +84,7 @@ Figures of R1 to R7 come from the runs that each entry names.
      - high
      - A PD pulse shorter than the RC delays of the sequencer reset (about 52 ns) and of the VDDL header (about 26 ns) left HOLD and READY unreset: after 20 ns READY was high again 1 ns after PD fell, and after 50 ns VDDL collapsed and the flip-flops came back in an unknown state with HOLD never re-asserted.
      - PDB now sets the capacitor of the reset release delay through a PMOS of its own, so RSTSEQ is asserted within a few nanoseconds of PD rising, and after every pulse the release waits out the whole delay. An NMOS ties RSTSEQ to VDDL in power-down. READY falls with PD through its clamp. PD pulses must be at least 20 ns wide, the shortest simulated.
-     - pdpulse bench (clock generator, sequencer and bias on transistors, COUNT = 6, pulses of 20 and 50 ns in PH1 and in PH2 after READY) and the project's row pd_pulse_reset: 0 wrong outcomes at tt and ff_hot in hand runs with ``signoff sim`` and the first version of the restartable delay; in the clean-clone run of commit 4d5b5df, with the final delay, tt and ff_hot gave 0 wrong outcomes, and the ss_cold run got past two pulses and stopped at 142.29 us. At ss_cold ngspice stops before the end, so the row stands in signoff/pending.
+     - pdpulse bench (clock generator, sequencer and bias on transistors, COUNT = 6, pulses of 20 and 50 ns in PH1 and in PH2 after READY) and the project's row pd_pulse_reset: 0 wrong outcomes at tt and ff_hot in hand runs with ``signoff sim`` and the first version of the restartable delay; in the clean-clone run of commit 4d5b5df, with the final delay, tt and ff_hot gave 0 wrong outcomes, and the ss_cold run got past two pulses and stopped at 142.29 us. With 0.01 fF from every node to ground in the pdpulse deck, the clean-clone run of commit 788b2ab gave 0 wrong outcomes at tt, ss_cold and ff_hot.
    * - R2
      - high
      - The stability bench fed both OTAs from ideal 0.5 and 0.25 uA at every corner, while the bias gives 0.70 uA at ff_hot and 0.35 uA at ss_cold, and no bench put a bond pad's capacitance on CTR.

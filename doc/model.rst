@@ -141,6 +141,8 @@ CPU is the figure cpu_s that each bench prints, the CPU time of the script and o
      - 192
      - 145
 
+The clean-clone CI run of commit 788b2ab gave the same figures at every corner, in model and noise CPU times of 135 to 195 s and 11 to 13 s.
+
 The noise row is met at every corner, with 0.5 dB of margin at ff_hot, where the OTA's unity-gain noise frozen in PH1 is largest.
 The stretch rows noise_stretch and dynamic_range are met only at ss_cold.
 The PH1 reset term dominates at every corner, as the plan's noise budget foresaw (about 0.5 mV), so a larger Miller capacitor switched in during PH1 alone is the lever for the stretch rows.

@@ -168,11 +168,20 @@ def corner_cell(row, entries):
     return number(worst([value for _, value in entries], row.get("min"), row.get("max")), row.get("unit", ""))
 
 
-def row_status(row, item, measured, reason):
+def missed_corners(row, found):
+    """Corners at which some value of the row lies past one of its bounds."""
+    low, high = row.get("min"), row.get("max")
+    return [corner for corner, entries in found.items()
+            if any((low is not None and value < low) or (high is not None and value > high) for _, value in entries)]
+
+
+def row_status(row, item, measured, reason, missed=()):
     """Status word and the reason printed with it, from the run's own verdict on the row."""
     if item is None:
         if row.get("stretch"):
-            return ("stretch, printed" if measured else "stretch, not measured"), reason
+            if not measured:
+                return "stretch, not measured", reason
+            return ("stretch, missed at " + ", ".join(missed) if missed else "stretch, met"), None
         return "not in this run", reason
     status = STATUS.get(item.get("status"), item.get("status", "unknown"))
     if status == "met":
@@ -223,7 +232,7 @@ def table(runs, pending):
                      for corner in corners]
             reason = sibling_reason(config["rows"], row, pending, name)
             if present:
-                status, said = row_status(row, items.get(row["name"]), bool(found), reason)
+                status, said = row_status(row, items.get(row["name"]), bool(found), reason, missed_corners(row, found))
             else:
                 status, said = "not in this run", None
             if said:

@@ -192,3 +192,19 @@ def test_main_fails_without_the_main_run(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "none"), "--run", LABEL, "--out", str(out)]) == 1
     assert not out.exists()
     assert "no sign-off run" in capsys.readouterr().err
+
+
+def test_missed_corners_of_a_stretch_row():
+    print("datasheet: stretch row missed at one corner, both orders", flush=True)
+    row = {"name": "noise_stretch", "max": -110, "stretch": True}
+    found = {"tt": [("tt", -108.4)], "ss_cold": [("ss_cold", -110.3)]}
+    assert datasheet.missed_corners(row, found) == ["tt"]
+    found = {"ss_cold": [("ss_cold", -110.3)], "tt": [("tt", -108.4)]}
+    assert datasheet.missed_corners(row, found) == ["tt"]
+    assert datasheet.missed_corners({"name": "range", "min": 94}, {"tt": [("tt", 93.2)], "ff_hot": [("ff_hot", 94.4)]}) == ["tt"]
+
+
+def test_stretch_row_status_names_the_missed_corners():
+    row = {"name": "noise_stretch", "max": -110, "stretch": True}
+    assert datasheet.row_status(row, None, True, None, ["tt", "ff_hot"]) == ("stretch, missed at tt, ff_hot", None)
+    assert datasheet.row_status(row, None, True, None, []) == ("stretch, met", None)

@@ -23,17 +23,20 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 4d5b5df with an empty HOME, on 8 cores, unless a note names another run.
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 788b2ab with an empty HOME, on 8 cores.
+Both configurations ended SIGNOFF PASS, and every planted fault was caught.
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same figures, generated from that run's folders.
 In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
 The whole-circuit rows simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
 The stability rows simulate each OTA with its switches as transistors and its own bias block, the start-up row the bias alone, and the PD pulse row the clock generator, the sequencer and the bias.
+The noise figure is an estimate from transistor .noise spectra folded by the readout model, because ngspice has no periodic noise analysis (doc/model.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7049 | | | extracted | met |
 | sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7049 | 0.6402 | 0.7821 | extracted | met |
 | nonlinearity (% of full scale) | at most 0.2 | 0.0031 | 0.0250 | 0.0096 | extracted | met |
-| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.324 (mean 0.102, sigma 0.074) | | | extracted | met |
+| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.324 | | | extracted | met |
 | active_current (uA) | at most 20 at tt | 15.70 | | | extracted | met |
 | powerdown_current (nA), at -20 / 85 C | at most 300 | 0.24 / 11.0 | 0.041 / 2.22 | 1.65 / 65.0 | extracted | met |
 | wakeup (us) | at most 100 | 26.82 | 26.82 | 26.82 | extracted | met |
@@ -44,9 +47,15 @@ The stability rows simulate each OTA with its switches as transistors and its ow
 | stability_hold (deg) | at least 60 | 84.84 | 85.62 | 83.70 | schematic | met |
 | bias_startup (us) | at most 20 | 0.39 | 0.56 | 0.31 | schematic | met |
 | core_nonlinearity (%), the core alone | at most 0.2 | 0.0044 | 0.0760 | 0.0083 | extracted | met |
-| noise, noise_stretch (dBV/rtHz) | at most -106, -110 | not built | | | | open |
-| model_agreement (%), dynamic_range (dB) | at most 2, at least 94 | not built | | | | open |
-| sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | not built | | | | open |
+| noise (dBV/rtHz at 100 Hz) | at most -106 | -108.39 | -110.33 | -106.52 | model, from .noise of the extracted core | met |
+| noise_stretch (dBV/rtHz), stretch | at most -110 | -108.39 | -110.33 | -106.52 | model | missed at tt and ff_hot |
+| model_agreement (%) | at most 2 | 0.106 | 0.776 | 0.047 | model against a three-level transistor transfer, extracted | met |
+| dynamic_range (dB), stretch | at least 94 | 93.23 | 94.36 | 92.26 | model | missed at tt and ff_hot |
+| sequencer_bench (failures) | 0 | 0 | | | RTL and gates in Icarus | met |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL and gates in Icarus | met |
+| flow_routing (violations) | 0 | 0 | | | OpenROAD flow | met |
+| flow_setup (ns), worst of slow and fast with 5 % derate | at least 0 | 3904.457 | | | OpenROAD flow | met |
+| flow_hold (ns), worst of slow and fast with 5 % derate | at least 0 | 0.097 | | | OpenROAD flow | met |
 
 The project adds rows of its own in signoff/seacap.toml, from the reviews of the plan and of the landed circuit:
 
@@ -57,16 +66,18 @@ The project adds rows of its own in signoff/seacap.toml, from the reviews of the
 | wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | extracted | met |
 | wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | extracted | met |
 | trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | extracted | met |
-| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | 0 | no figure | 0 | schematic | met at tt and ff_hot, open at ss_cold |
+| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | 0 | 0 | 0 | schematic | met |
 
-The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports), with 399 fF of extracted wiring capacitance, and caught its planted layout fault; it ended SIGNOFF PASS in a clean clone of commit 9541009, whose circuits and benches equal those of 4d5b5df.
-The extracted core lowers the sensitivity at tt from 0.7092 to 0.7049 mV/fF, because the 6 fF that the layout puts between CTR and F lies in parallel with CF.
+The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports) and caught its planted layout fault.
+The extracted core lowers the sensitivity at tt from 0.7092 mV/fF (every block on the schematic, `make curve` on commit 0e6d3a5) to 0.7049 mV/fF, because the 6 fF that the layout puts between CTR and F lies in parallel with CF.
 The wake-up figure is the same at every corner because the first held sample after the two clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
 READY rises 46.4 µs after PD release with COUNT = 6, so every sample that it marks valid is settled.
 The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
-At ss_cold the PD pulse bench of the clean-clone run stopped 142.29 µs into its record, after the third pulse, so that row stands in signoff/pending (doc/design_notes.rst).
+The noise row keeps 0.5 dB of margin at ff_hot, where the OTA's noise frozen on the summing node when S1 opens is largest, and the two stretch rows are met only at ss_cold (doc/model.rst).
+The PD pulse bench puts 0.01 fF from every node to ground, without which ngspice stopped at ss_cold (doc/design_notes.rst).
 
-The rows not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints, so each sign-off ends SIGNOFF OPEN.
+No row is open, so [signoff/pending](signoff/pending), which CI prints, holds no key.
+It lists the missed stretch rows and two observations that no row judges.
 Each run's own record is build/signoff/NAME/spec/table.md, with one value for each corner in values.csv beside it.
 
 ![Transfer curve at tt](doc/plots/transfer_tt.png)
@@ -168,29 +179,31 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 4d5b5df ran on 8 cores with an empty HOME, and is over the aim of 30 minutes and 200 CPU-minutes.
-Its sign-off of signoff/seacap.toml took 4461 s of wall time (74 minutes) and 25,000 s of user CPU (417 CPU-minutes), and ended SIGNOFF OPEN with the planted fault caught; the whole `.ci/run` took 4591 s and 419 CPU-minutes.
-In that clone the sign-off of signoff/seacap_ca.toml could not start, because a stopped earlier run had left files in its folder, so it ran in a second clean clone instead (SIGNOFF PASS, about 26 CPU-minutes).
-A whole `.ci/run` therefore takes about 85 minutes and 445 CPU-minutes on 8 cores, and a 2-core machine would not finish within the 120-minute CI limit.
-The table gives the minutes of each bench at each corner in that run, from the modification times of each run's deck and log (`make bench-times`, seacap/benchtime.py).
-These are the wall times of single-threaded ngspice runs, eight of which shared the machine, so they exceed the CPU time of each run (a trim run at ss_cold showed 34.6 CPU-minutes of its 43.5).
+The clean-clone `.ci/run` of commit 788b2ab ran on 8 cores with an empty HOME and took 3782 s of wall time (63 minutes) and 416 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes.
+It starts both sign-offs together: signoff/seacap.toml took 3630 s and 395 CPU-minutes, and signoff/seacap_ca.toml 529 s and 18 CPU-minutes.
+A 2-core machine would need about 3.5 hours, so it would not finish within the 120-minute CI limit.
+The table gives the wall minutes of each bench at each corner in that run, from the modification times of each run's files (`make bench-times`, seacap/benchtime.py) or, for the command benches, from the CPU time that each prints.
+These are single-threaded runs, eight or more of which shared the machine, so the wall minutes of the decks exceed their CPU time.
 
 | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|
-| offset (30 samples at tt) | 138.9 | | | 138.9 |
-| trim | 40.0 | 43.5 | 39.6 | 123.0 |
-| PD pulse | 38.0 | 23.2, stopped | 35.6 | 96.8 |
-| transfer | 16.5 | 19.5 | 16.3 | 52.3 |
-| wakeup | 13.4 | 16.3 | 13.4 | 43.2 |
-| powerdown, at -20 and 85 C | 4.3 | 4.7 | 4.4 | 13.4 |
-| supply | 7.8 | | | 7.8 |
-| stability, startup, clkgen | under 2 | under 2 | under 2 | under 5 |
-| core (signoff/seacap_ca.toml) | 8.4 | 9.6 | 8.0 | 26.1 |
+| offset (30 samples at tt) | 154.1 | | | 154.1 |
+| trim | 24.9 | 28.6 | 25.2 | 78.7 |
+| transfer | 21.1 | 23.7 | 21.2 | 66.1 |
+| PD pulse | 22.8 | 21.4 | 20.2 | 64.4 |
+| wakeup | 11.0 | 12.1 | 10.7 | 33.7 |
+| powerdown, at -20 and 85 C | 3.6 | 3.8 | 3.2 | 10.5 |
+| supply | 6.7 | | | 6.7 |
+| model (CPU) | 3.1 | 3.2 | 2.3 | 8.6 |
+| noise (CPU) | 0.2 | 0.2 | 0.2 | 0.6 |
+| flow, sequencer (no corner) | about 2 | | | about 2 |
+| stability, startup | 0.2 | 0.2 | 0.2 | 0.6 |
+| core (signoff/seacap_ca.toml) | 8.2 | 8.6 | 7.7 | 24.6 |
 
-The 30 offset samples, the trim bench and the PD pulse bench take most of it.
+The 30 offset samples, the trim bench, the transfer bench and the PD pulse bench take most of it.
 Every whole-circuit run costs 7 to 10 s of CPU a simulated microsecond, about half of it in the sequencer's standard cells on VDDL, and the 5 ns step cap and the tight solver options cannot be relaxed without ngspice stopping (doc/design_notes.rst, Sign-off run time).
-HOLD was cut from four clocks to two, which saved 22 % of each offset sample and 15.6 µs of every wake-up.
-signoff starts the runs in its own order, with the transfer runs and the offset samples first, so the three trim runs, the longest, start about 25 minutes in and set the end.
+A 20 ns cap ran an offset sample 31 % faster but stopped the transfer, trim and PD pulse decks at ss_cold.
+The three planted faults of signoff/seacap.toml took 23 s and the layout fault 6 s, because each reruns only its own short row.
 
 ## Benches
 
