@@ -72,18 +72,7 @@ def residual_pct(x, y, full_scale):
 
 def cancelled_by_code(time, vectors, vdd):
     """Sensitivity in V/fF and the imbalance in fF that each trim code cancels at dC = 0, signed like dC."""
-    _, held, taken = post.reads(time, vectors)
-    imbalance = np.round(measure.value_at(time, vectors["dcff"], taken), 3)
-    logic = {name: measure.value_at(time, vectors[name], taken) > vdd / 2 for name in post.COLUMNS["trim"][3:]}
-    codes = [post.trim_code(logic["trim_sign"][index], [logic[f"trim{bit}"][index] for bit in range(7)])
-             for index in range(len(taken))]
-    levels = dict(measure.last_of_each_level(list(zip(imbalance, codes)), held))
-
-    # take the sensitivity from the dC levels at code 0
-    untrimmed = sorted((key[0], value) for key, value in levels.items() if key[1] == 0)
-    if len(untrimmed) < 2 or (0.0, 0) not in levels:
-        raise measure.MeasurementError("the trim record needs dC = 0 and another dC at code 0")
-    slope, _ = measure.fit_line(*zip(*untrimmed))
+    slope, levels = post.trim_levels(time, vectors, vdd)
     cancelled = {key[1]: (value - levels[(0.0, 0)]) / slope for key, value in levels.items() if key[0] == 0.0 and key[1]}
     return slope, dict(sorted(cancelled.items()))
 

@@ -241,7 +241,8 @@ def trim_code(sign, bits):
     return -magnitude if sign else magnitude
 
 
-def trim(time, vectors, vdd):
+def trim_levels(time, vectors, vdd):
+    """Held OUT of each (dC, code) level, and the sensitivity in V/fF from the dC levels at code 0."""
     moments, held, taken = reads(time, vectors)
     imbalance = np.round(measure.value_at(time, vectors["dcff"], taken), 3)
     logic = {name: measure.value_at(time, vectors[name], taken) > vdd / 2 for name in COLUMNS["trim"][3:]}
@@ -253,6 +254,12 @@ def trim(time, vectors, vdd):
     if len(untrimmed) < 2 or (0.0, 0) not in levels:
         raise measure.MeasurementError("the trim bench needs dC = 0 and another dC at code 0")
     slope, _ = measure.fit_line([x for x, _ in untrimmed], [y for _, y in untrimmed])
+    print(f"trim: sensitivity {slope * 1e3:.4f} mV/fF from {len(untrimmed)} levels at code 0", flush=True)
+    return slope, levels
+
+
+def trim(time, vectors, vdd):
+    slope, levels = trim_levels(time, vectors, vdd)
 
     # cancelled imbalance of each code, signed like dC
     def cancelled(code):
@@ -268,7 +275,6 @@ def trim(time, vectors, vdd):
         steps += [weights[bit] - sum(weights[:bit]) for bit in range(7)]
         print(f"trim: sign {sign:+d}, full scale {sign * cancelled(sign * 127):.3f} fF against {sum(weights):.3f} fF from the bits", flush=True)
     wrong = sum(step <= 0 for step in steps)
-    print(f"trim: sensitivity {slope * 1e3:.4f} mV/fF from {len(untrimmed)} levels at code 0", flush=True)
     print("trim: carry steps in fF " + " ".join(f"{step:.3f}" for step in steps), flush=True)
     return {
         "lsb_ff": max(abs(step) for step in steps),
