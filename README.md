@@ -182,7 +182,8 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 The clean-clone `.ci/run` of commit 788b2ab ran on 8 cores with an empty HOME and took 3782 s of wall time (63 minutes) and 416 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes.
 It starts both sign-offs together: signoff/seacap.toml took 3630 s and 395 CPU-minutes, and signoff/seacap_ca.toml 529 s and 18 CPU-minutes.
 A second clean-clone run, of commit 261c76f, which changes only the documents and the datasheet generator, ended SIGNOFF PASS on both configurations with the same figures in 3249 s of wall time and 364 CPU-minutes.
-A 2-core machine would need about 3.5 hours, so it would not finish within the 120-minute CI limit.
+A third clean-clone run, of commit c117d69, which only moves the trim-level reading into one function that the trim figures and the trim plot share, ended SIGNOFF PASS on both configurations with the same figures in 3040 s of wall time and 345 CPU-minutes.
+A 2-core machine would need about 3 to 3.5 hours, so it would not finish within the 120-minute CI limit.
 The table gives the wall minutes of each bench at each corner in that run, from the modification times of each run's files (`make bench-times`, seacap/benchtime.py) or, for the command benches, from the CPU time that each prints.
 These are single-threaded runs, eight or more of which shared the machine, so the wall minutes of the decks exceed their CPU time.
 
