@@ -15,15 +15,23 @@ gmid: build/gmid/gmid_tt.csv
 build/gmid/gmid_tt.csv: seacap/gmid.py seacap/ngspice.py
 	$(PYTHON) -m seacap.gmid --out build/gmid
 
-# sequencer: RTL to the kit's cells, then to a SPICE netlist of their transistor subcircuits
-seq: build/seq/seacap_seq.sp
+# sequencer: RTL through the kit's stock OpenROAD flow, then the routed design as a SPICE netlist
+# of the cells' transistor subcircuits, and the Yosys gates for the Icarus bench
+SEQ_RESULTS = build/seq/orfs/results/ihp-sg13g2/seacap_seq/base
+CDL_CELLS = $(FLOW_HOME)/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl
+SEQ_PORTS = CLK COUNT0 COUNT1 COUNT2 COUNT3 HOLD PD READY VDD VSS
+
+seq: build/seq/seacap_seq.sp build/seq/seacap_seq.json
 
 build/seq/seacap_seq.json: rtl/seacap_seq.sv rtl/synth_seq.tcl
 	mkdir -p build/seq
 	$(YOSYS) -q -l build/seq/synth.log -c rtl/synth_seq.tcl
 
-build/seq/seacap_seq.sp: build/seq/seacap_seq.json seacap/spice_from_yosys.py
-	$(PYTHON) -m seacap.spice_from_yosys $< --cells $(CELLS) --top seacap_seq -o $@
+$(SEQ_RESULTS)/6_final.cdl: rtl/seacap_seq.sv $(wildcard flow/*) seacap/flow.py
+	SIGNOFF_DIR=build/seq bash flow/run.sh
+
+build/seq/seacap_seq.sp: $(SEQ_RESULTS)/6_final.cdl seacap/seq_netlist.py
+	$(PYTHON) -m seacap.seq_netlist $< --cells $(CELLS) --masters $(CDL_CELLS) --top seacap_seq --ports "$(SEQ_PORTS)" -o $@
 
 # generated bench stimulus
 benches: benches/trim_sources.sp

@@ -1,26 +1,16 @@
 * Seacap core bench: charge-amplifier output at the end of PH2 over dC = -350 to +350 fF
-.include ../circuits/seacap_bias.sp
-.include ../circuits/seacap_clkgen.sp
-.include ../circuits/seacap_ca.sp
-.include ../circuits/seacap_trim.sp
-.include ../circuits/seacap_sh.sp
-.include ../circuits/seacap_wires.sp
-.param period=7.8125u tclk=0.5u tpd=1u
-.param vcm={(vp+vn)/2}
-.include sources_fixture.sp
-.include sensor_fixture.sp
+.include signal_fixture.sp
+.param tpd=1u
 
-* bias and clocks, HOLD low and the sequencer left out
-Xbias vdd 0 pd pdb ibca ibsh seacap_bias
-Xclkgen vdd 0 clk pd 0 pdb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkseq vddl rstseq 0 ready seacap_clkgen
-CREADY ready 0 50f
-
-* core, trim array at code 0 and S/H load
-Xca vdd 0 vp vn vcm ctr top bot outca ibca pd pdb ph1 ph1b ph1e ph1eb ph2 ph2b seacap_ca
-Xtrim vdd 0 vp vn vcm ctr ph1 ph1b ph2 ph2b 0 0 0 0 0 0 0 0 seacap_trim
-Xsh vdd 0 vcm outca out ibsh pd pdb ph1 ph1b ph2 ph2b ph2e ph2eb seacap_sh
-COUT out 0 2p
-Xwires 0 ctr outca out top bot ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb seacap_wires
+* trim code 0
+VTRIMSIGN trim_sign 0 0
+VTRIM6 trim6 0 0
+VTRIM5 trim5 0 0
+VTRIM4 trim4 0 0
+VTRIM3 trim3 0 0
+VTRIM2 trim2 0 0
+VTRIM1 trim1 0 0
+VTRIM0 trim0 0 0
 
 * dC levels of one conversion each, changed 100 ns after CLK rises
 * The first conversion after the release is already settled, so it holds the first level.
@@ -31,7 +21,7 @@ VDC dcff 0 PWL(0 -350 8.3875u -350 8.4375u -262.5 16.2000u -262.5 16.2500u -175 
 .control
 set num_threads=1
 save v(clk) v(outca) v(dcff)
-tran 10n 70.9u 0 5n
+tran 10n 70.9u 0 10n
 wrdata core.txt v(clk) v(outca) v(dcff)
 .endc
 .end

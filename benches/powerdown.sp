@@ -10,6 +10,7 @@ VCOUNT0 count0 0 0
 
 * power-down is never released
 .param tpd=1
+.option klu
 
 VDC dcff 0 0
 VTRIMSIGN trim_sign 0 0
@@ -24,7 +25,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 10n 24u 0 5n
+tran 10n 24u 0 10n
 
 * average over periods 1 and 2
 meas tran supply avg i(vdd) from=8.3125u to=23.9375u

@@ -2,6 +2,7 @@
 .include ../circuits/seacap_top.sp
 .include macro_fixture.sp
 .param tpd=1u
+.option klu
 
 * ready count of 8 clocks
 VCOUNT3 count3 0 {vdd}
@@ -22,7 +23,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 10n 39.675u 0 5n
+tran 10n 39.675u 0 10n
 
 * average over periods 3 and 4, the first conversions after HOLD
 meas tran supply avg i(vdd) from=23.9375u to=39.5625u

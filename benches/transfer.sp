@@ -28,7 +28,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff) v(pd) v(ready)
-tran 10n 98.275u 0 5n
+tran 10n 98.275u 0 10n
 wrdata transfer.txt v(clk) v(out) v(dcff) v(pd) v(ready)
 .endc
 .end

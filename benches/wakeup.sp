@@ -22,7 +22,7 @@ VTRIM0 trim0 0 0
 .control
 set num_threads=1
 save v(clk) v(out) v(pd) v(ready) v(xdut.hold)
-tran 10n 67.1u 0 5n
+tran 10n 67.1u 0 10n
 wrdata wakeup.txt v(clk) v(out) v(pd) v(ready) v(xdut.hold)
 .endc
 .end

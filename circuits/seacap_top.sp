@@ -15,7 +15,7 @@ Xclkgen VDD VSS CLK PD HOLD PDB PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CLKSEQ V
 + seacap_clkgen
 
 * wake-up sequencer on the switched supply
-Xseq CLKSEQ RSTSEQ COUNT0 COUNT1 COUNT2 COUNT3 HOLD READYSEQ VDDL VSS seacap_seq
+Xseq CLKSEQ COUNT0 COUNT1 COUNT2 COUNT3 HOLD RSTSEQ READYSEQ VDDL VSS seacap_seq
 
 * signal path
 Xca VDD VSS VP VN VCM CTR TOP BOT OUTCA IBCA PD PDB PH1 PH1B PH1E PH1EB PH2 PH2B seacap_ca

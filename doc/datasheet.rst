@@ -17,7 +17,7 @@ A flip-around sample-and-hold takes the amplifier's output at the end of PH2 and
 
 A sign-magnitude trim array of seven binary bits on CTR cancels the sensor's own imbalance.
 A constant-gm bias block feeds both amplifiers, and a non-overlapping clock generator makes the two phases and their early copies from CLK.
-A wake-up sequencer, synthesised to the kit's standard cells, runs on a switched supply (VDDL) that is off in power-down.
+A wake-up sequencer, placed and routed in the kit's standard cells, runs on a switched supply (VDDL) that is off in power-down.
 After power-down it keeps PH1 for two clocks (HOLD) and then raises READY once the programmed count of clocks has passed.
 
 .. code-block:: text
@@ -127,6 +127,7 @@ Hold PD high while VDD ramps, because the sequencer has no power-on reset of its
 When you release PD, the bias starts, VDDL comes up and the sequencer leaves reset.
 HOLD then keeps PH1 for the first two clocks, so the amplifier starts from a clean reset.
 READY rises at the CLK rise that completes the programmed count and stays high until PD is asserted again.
+If you lower COUNT while the sequencer counts, READY rises at the next CLK rise once the count has reached the new value.
 Program COUNT to cover the wake-up time at your clock, because READY marks every later sample valid.
 With COUNT = 6 and a 128 kHz clock, READY rises about 46 µs after the release, after OUT has settled.
 
@@ -183,7 +184,9 @@ The Source column says what was simulated.
    * - Source
      - Simulated
    * - extracted core
-     - the whole circuit on transistors, with the charge-amplifier core from its extraction and the other blocks on their schematics with estimated wire loads
+     - the whole circuit on transistors, with the charge-amplifier core from its extraction, the other blocks on their schematics with estimated wire loads, and the sequencer from its routed netlist
+   * - signal path, extracted core
+     - as extracted core, with the sequencer left out and HOLD held low, which it is once the wake-up is over
    * - schematic
      - the blocks of that bench on their schematics
    * - model

@@ -170,6 +170,16 @@ A saturating counter with a magnitude compare took 36 cells.
 The counter now stops when READY rises and compares for equality, and ``opt_merge`` before ``abc`` shares one reset inverter among the flip-flops.
 The netlist had 27 cells, six of them flip-flops, and has 28 since HOLD was cut to two clocks.
 
+**The routed sequencer was not the one simulated.**
+The transistor benches simulated the 28-cell Yosys netlist, while the flow routed a netlist of its own with 53 cells, and nothing linked the two.
+The build now takes the sequencer through the stock flow and turns its write_cdl netlist into the SPICE netlist that every transistor bench simulates (``make seq``, seacap/seq_netlist.py), and the routed Verilog is a third view of both Icarus benches.
+The instance line of the top level follows write_cdl's alphabetical port order.
+
+**The counter wrapped when COUNT was lowered while counting.**
+READY waited for the count to equal the limit, so COUNT lowered from 12 to 6 at the eighth rise let the count pass 15 and wrap, which asserted HOLD again and raised READY 22 clocks after the release.
+READY now rises once the count reaches or passes the limit.
+The self-checking bench lowers COUNT from 12 to 6 after the eighth rise, which the old RTL failed 39 times.
+
 Sign-off run time
 -----------------
 
@@ -183,7 +193,32 @@ A 50 ns cap ran the offset bench at tt 28 % faster with 100 ohm references, but 
 A 200 ns cap, chgtol of 1e-14 and reltol of 3e-4 each stopped at tt, every time naming node vp.
 Without the sequencer the core bench ran 52 % faster at tt with the default chgtol and the 10 ns print step as its only cap, within 0.02 mV of the same reads (hand runs of its deck), but the whole circuit with the default chgtol stopped 77 ns after PD release, as the sequencer's cells start on VDDL.
 With the 0.01 fF node capacitance floor that the PD pulse bench now carries, a 20 ns cap ran one offset sample at tt in 193 s against 280 s, within 0.6 uV of the same read, and the wake-up deck at ss_cold ran through, but the transfer, trim and PD pulse decks at ss_cold all stopped at the CLK rise 78.625 us into the record, naming node vp (hand runs of the clean-clone run's decks).
-The cap and the solver options are therefore unchanged, and the sign-off stays above its time budget (README).
+The cap and the solver options were therefore left unchanged at the time.
+
+**The sequencer held half the CPU of every whole-circuit run.**
+One offset sample took 239 s of CPU with the sequencer and 112 s without it, because its standard cells hold half the circuit equations.
+The offset and trim benches judge the signal path, so they now run every analog block on transistors with the sequencer left out and HOLD held low (benches/signal_fixture.sp).
+Without HOLD the first PH1 after the release is cut short, and at ss_cold, with the release at 1 us, the first conversion read 0.91 to 2.90 mV against -0.14 to -0.27 mV for the second and third, because the bias starts late in that PH1.
+The second conversion was within 0.2 uV of the third at ss_cold and within 0.5 uV at tt (three mismatch samples at each corner, ``signoff sim`` with a three-conversion copy of the offset deck).
+The trim bench, which runs at every corner, therefore makes its first change on the third CLK rise, so that its reference level is read in the second conversion.
+The offset row is judged at tt alone, so the offset bench releases PD at 0.1 us, before the first CLK rise, and reads the first conversion, which came within 0.4 to 1.4 uV of the third in three samples with the final deck.
+
+**KLU made the operating point fail at ss_cold.**
+With ``.option klu`` the transfer, trim, wake-up and core decks at ss_cold failed gmin and source stepping and fell back to ngspice's transient operating point, which signoff notes as a hazard, although every figure matched the runs without KLU.
+The operating point of the trim deck at ss_cold converged by gmin stepping without KLU and failed with it (two hand runs of the same deck with ``op``).
+KLU is therefore kept only in decks whose operating point converges at every corner that they run.
+
+**The 10 ns step cap.**
+Every whole-circuit, signal-path and core deck and the PD pulse deck now steps at most 10 ns, against 5 ns before.
+At tt three offset samples read within 0.7 uV of the 5 ns runs and took 22 % less CPU a simulated microsecond.
+The trim deck at ss_cold gave 1.17506 fF for the unit and 148.928 fF for the range, the figures of the 5 ns run.
+With the first routed sequencer (59 cells) the supply deck at tt stopped at 8.313 us on node vp with a 10 ns cap, and ran past that point with 5 ns.
+With the routed sequencer of 43 cells every whole-circuit deck ran through at every corner with a 10 ns cap.
+The PD pulse deck with that sequencer, a 5 ns cap and no KLU stopped at ss_cold 48.5 us into the record, on node clk, at the first pulse.
+With KLU and a 10 ns cap the same deck ran through at ss_cold, and its runs of one pulse width each ran through at tt and ss_cold, but both runs at ff_hot stopped at the CLK rise 102.06 us into the record, on node clk, after both pulses.
+The record now stops 1 us after its second pulse, before that CLK rise, because the second pulse is judged only for READY falling and HOLD rising.
+A 20 ns cap stopped all six PD pulse runs at the CLK rise 78.625 us into the record, on node clk, where the 20 ns cap had also stopped the transfer, trim and PD pulse decks before, and ``.option delmin=1e-22`` did not carry it past that point (hand run at tt).
+Each of these stops asks for a step near 1e-20 s exactly at a CLK edge, which is the spacing of double-precision times near 100 us, so they appear to come from ngspice's breakpoint arithmetic rather than from the circuit.
 
 Bench fixture
 -------------
@@ -210,6 +245,22 @@ Sequencer flow
 
 **The platform's power grid did not fit the default core.**
 The stock grid needs a core over 54 um wide, so the flow runs at a core utilisation of 10 %.
+
+**Hold cells from the clock uncertainty.**
+The 0.25 ns clock uncertainty also applied to hold, on a propagated clock that the 5 % derate already covers, so the clock tree step inserted 15 delay cells, some on the static COUNT inputs and on READY.
+The uncertainty now applies to setup only, and no hold path from COUNT or to READY is timed, each with its reason in the SDC.
+The routed netlist fell from 53 to 38 cells with the old RTL.
+
+**The routed netlist had twice the cells of the synthesis.**
+With READY's compare widened to "reaches or passes", the routed sequencer held 59 cells and 496 MOSFETs against 346, nine of them port buffers.
+The flow now maps for area and leaves the ports unbuffered, which gives 43 cells and 354 MOSFETs, with 3905 ns of setup slack and 0.216 ns of hold slack.
+Every path has about 3.9 us of slack, and the sequencer's pins reach the clock generator and the READY clamp over a few micrometres.
+
+**The platform's DRC deck reports the global density rules on the block.**
+Run as the flow's drc target runs it, the deck gave 15 markers on the routed sequencer, each a global density rule (Activ, GatPoly, Metal1 to Metal5 and TopMetal density, and their fill rules).
+These rules hold over a whole chip after its fill, and the flow's own metal fill cleared only the two TopMetal rules, because it does not fill Activ or GatPoly.
+The flow script therefore runs the deck with its own switch for the density rules off, and counts every other marker with the router's violations.
+The density rules are left to the chip's fill and are not checked on the block.
 
 **The router spent about 2.5 minutes on one spacing error.**
 With the default core margin of 17.5 um, CLK ran beside the power ring's vias, and detailed routing iterated on that one error.

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
-The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), the cases of a second review of the plan that held (F12 and F13), and the findings of a review of the landed circuit (R1 to R7), with the fix now in the circuit and the run that covers it.
+The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), the cases of a second review of the plan that held (F12 and F13), the findings of a review of the landed circuit (R1 to R7), the findings of a review of the signed-off macro (R8 to R21), and the faults found in the plan's changes after the first sign-off (P1 to P4), with the fix now in the circuit and the run that covers it.
+A finding whose fix is not built yet says so, with its reason.
 Figures of F1 to F13 come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit 8b0d4c4, unless the entry names a hand run.
-Figures of R1 to R7 come from the runs that each entry names.
+Figures of R1 to R21 and P1 to P4 come from the runs that each entry names.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +50,7 @@ Figures of R1 to R7 come from the runs that each entry names.
      - medium
      - PH1 reset noise: the OTA's noise frozen on CTR reaches OUT about 7.5 times larger, about 0.5 mV, so the stretch row keeps only about 2 dB.
      - The noise budget and the model carry the PH1 term of both phases' .noise. Extra compensation switched in during PH1 alone is the lever if the stretch row needs margin.
-     - Not covered yet: the noise bench and the model are not built (signoff/pending, noise and noise_bench).
+     - noise bench at every corner (noise, noise_stretch), clean-clone run of commit 788b2ab: -108.39, -110.33 and -106.52 dBV/rtHz at tt, ss_cold and ff_hot, with the PH1 reset term the largest at every corner. The model's folding and its tests were later found faulty (R8, R9), so this figure stands until the corrected model gives its own.
    * - F8
      - high
      - Power-down at ss_cold: every switch on CTR is open, so the summing node with the 64 trim units floats on junction leakage alone, and the operating point of every whole-circuit bench failed (found while building).
@@ -115,3 +116,93 @@ Figures of R1 to R7 come from the runs that each entry names.
      - The ports table gave VP, VN and VCM no source impedance, while the plates draw about 3.5 pC from VP and VN at each phase change and S2 returns up to 0.32 pC into VCM, and the fixture's 100 ohm from a noiseless source hid it.
      - The ports table asks for at most 1 kohm with at least 20 pF of decoupling on each reference pin, which a chip's reference buffer can give, and every whole-circuit fixture and the core bench feed the pins that way. Each pin then sags by up to 0.15 V and recovers with about 24 ns, well inside each phase; an end-of-phase error under 0.05 mV at OUT allows an R C of about 0.4 us.
      - every whole-circuit row and the core row with that source, clean-clone run of commit 4d5b5df: 0.7049 mV/fF and 0.0031 % at tt, 0.0250 % at ss_cold, offset 0.324 mV, core nonlinearity 0.0760 % at ss_cold; the source alone moved the transfer by less than 0.0001 mV/fF and 0.0005 % and the offset by 6 uV (hand runs with the schematic core)
+   * - R8
+     - high
+     - The model's noise tests could not fail: ``pytest.approx`` with a relative tolerance keeps its default absolute tolerance of 1e-12, while the densities under test are 1e-17 to 1e-13 V²/Hz, so a white-noise answer of half its value and a 1/f answer ten times off both passed.
+     - Open. The tests are to compare in dB or with no absolute tolerance, against a known answer that does not come from the model (noise synthesised on a fine time grid, sampled at two instants half a period apart and differenced). This belongs to the noise work that follows, which changes the model and the core together.
+     - None yet. The noise rows still use the model as it is (F7).
+   * - R9
+     - high
+     - The model weights noise that is sampled once by min(4·sin²(πf·Ts/2), 1), which averages 0.5 over the aliases, so every term independent from sample to sample enters at half its power. The printed PH1 term of 633 uV is about 895 uV at tt.
+     - Open, for the same reason as R8. Such a term is to be weighted 1 at every alias, with the CDS factor kept only for what both sampling instants share.
+     - None yet. The noise row keeps 0.47 dB at ff_hot on the faulty folding (clean-clone run of commit 788b2ab).
+   * - R10
+     - medium
+     - The long spectrum record (``make model-spectrum``) synthesises its noise from the model's own folded density, so its agreement with the model cannot catch R9.
+     - Open, for the same reason as R8. The record is to be built from the raw .noise spectra, sampled at the two instants in the time domain.
+     - None yet.
+   * - R11
+     - high
+     - The noise row keeps 0.5 dB at ff_hot and both stretch rows miss at tt and ff_hot. The PH1 term is about 87 % of the power, and the 46 kohm nulling resistor is as large as a third of it.
+     - Open. Compensation switched in during PH1 alone, with the nulling resistor chosen for noise, is the next step of the design (plan, Noise with margin). The stretch rows stay printed as missed in signoff/pending.
+     - noise bench at every corner (noise, noise_stretch) and model bench (dynamic_range), as printed by every sign-off; the figures of this tree are in the README.
+   * - R12
+     - medium
+     - CTR's only pin is on Metal3, 15 um inside the core's left edge, behind 13 Metal4 spines and 6 um from the early-phase pins, and the wire estimates give CTR no wire.
+     - Open. It belongs to the redrawn core, which brings CTR out on TopMetal2 over the CF array.
+     - None yet.
+   * - R13
+     - medium
+     - The core script's spine-and-track router stretches each track to a spine on the cell edge (OUTCA 87 fF, V1 54 fF, D 51 fF), and the stability rows simulate the schematic OTA with no wire load.
+     - Open. It belongs to the redrawn core, whose nets are drawn by hand, and the stability rows are then to run on its extraction.
+     - None yet. The stability rows still simulate the schematic OTA.
+   * - R14
+     - low
+     - The common-centroid input pair is wired asymmetrically: X1 to TAIL 2.70 fF against X2 to TAIL 6.99 fF, and totals of 17.5 and 19.9 fF.
+     - Open, with the redrawn core (R12).
+     - None yet.
+   * - R15
+     - low
+     - The input pair has two substrate ties at its row ends and no ring, the cascode and load rows have no dummies, and S1's n-well sits 6.2 um from one half of the pair and 12 um from the other.
+     - Open, with the redrawn core (R12).
+     - None yet.
+   * - R16
+     - medium
+     - The routed sequencer was not the one simulated: the transistor benches and the gate-level Icarus view used the 28-cell synthesis netlist, while the flow routed another netlist, and no check linked the two.
+     - The build takes the sequencer through the kit's stock OpenROAD flow and writes the routed design's transistor netlist with OpenROAD's write_cdl and the kit's CDL file (seacap/seq_netlist.py). The top level's instance line follows its alphabetical port order. The routed Verilog is a third view of both Icarus benches.
+     - {R16}
+   * - R17
+     - medium
+     - 0.25 ns of clock uncertainty also applied to hold, on a propagated clock with a 5 % derate, so the clock tree step inserted 15 hold-delay cells, some on the static COUNT inputs and on READY.
+     - The uncertainty applies to setup only. COUNT and READY carry false paths for hold, each with its reason in the SDC: COUNT is static configuration, and READY feeds only the asynchronous clamp.
+     - {R17}
+   * - R18
+     - medium
+     - READY waited for the count to equal the limit, so a COUNT lowered while counting made the counter run past 15 and wrap, re-assert HOLD, and raise READY 22 clocks after the release.
+     - READY rises once the count reaches or passes the limit.
+     - {R18}
+   * - R19
+     - low
+     - The flow's violation figure came from the router's report, before fill, and the platform's KLayout DRC deck never ran.
+     - The flow script runs the flow's own KLayout DRC target and adds its count to the router's. A missing or unreadable report fails the bench.
+     - {R19}
+   * - R20
+     - low
+     - PD is a false path, so recovery and removal go unchecked, and the SDC gave no reason.
+     - The SDC gives it beside the false path: at the first CLK rise after the release only the first count bit's input differs from its reset value, which holds while HOLD lasts two clocks or more.
+     - reading
+   * - R21
+     - high
+     - CI took 50 to 63 minutes and 345 to 416 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes. The sequencer's cells held half the CPU of every whole-circuit run.
+     - The offset and trim benches run the signal path with the sequencer left out and HOLD held low. The offset bench releases PD before the first CLK rise and reads the first conversion, and the trim bench reads its reference in the second. The PD pulse bench runs each width on its own and stops 1 us after its PH2 pulse. Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns, and KLU is kept where the operating point converges at every corner. The sequencer's flow maps for area and leaves its ports unbuffered (43 cells).
+     - {R21}
+   * - P1
+     - high
+     - PH1 settling was judged on CTR, but a residual there reaches OUT multiplied by Csum/CF (about 8.2) and depends on the sample before, so a larger PH1 capacitor could break the nonlinearity row.
+     - Open. It applies to the PH1 compensation of the noise work, which is not built yet. The plan judges the residual at OUT (under 0.1 mV at ss_cold).
+     - None yet. Today's circuit meets the nonlinearity row at every corner (README).
+   * - P2
+     - high
+     - The plan's noise table gave the printed terms times √2 while its text folded each with weight 1, and the choice halves or doubles the PH1 capacitor.
+     - The plan's table says where its entries come from. The corrected model (R8, R9) is to settle the terms before the capacitor is sized, which is open with them.
+     - None yet.
+   * - P3
+     - medium
+     - The PH1 term has a floor in S1's own kT/Csum (about 0.18 mV at OUT at ff_hot), a zero kept at the crossover keeps the nulling resistor's noise, and a six-fold capacitor of about 10 pF needs more than one MIM device.
+     - The plan's budget names the three parts. The resistor and the capacitor are chosen in the noise work that follows, which is open.
+     - None yet.
+   * - P4
+     - medium
+     - The plan's CI table summed to 220 CPU-minutes, left out the drawn-block configurations, and at the 6.6 to 6.8 busy cores of earlier runs 224 CPU-minutes is about 33 minutes.
+     - The plan names KLU and the step cap as the lever to reach 200 CPU-minutes. The 10 ns cap is in every whole-circuit deck, and KLU in those whose operating point converges with it at every corner.
+     - {P4}

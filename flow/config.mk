@@ -3,8 +3,8 @@
 export DESIGN_NAME = seacap_seq
 export PLATFORM = ihp-sg13g2
 
-# The flow synthesises rtl/seacap_seq.sv itself with read_slang. Its netlist is not the one that
-# rtl/synth_seq.tcl writes for the ngspice benches, only the same RTL through the same front end.
+# The flow synthesises rtl/seacap_seq.sv itself with read_slang. Its routed netlist is the one that
+# the ngspice benches simulate. The gates that rtl/synth_seq.tcl writes serve only the Icarus bench.
 export SEACAP_FLOW := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 export VERILOG_FILES = $(SEACAP_FLOW)/../rtl/seacap_seq.sv
 export SDC_FILE = $(SEACAP_FLOW)/constraint.sdc
@@ -15,6 +15,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
+
+# synthesis and port buffers
+# Map for area and leave the ports unbuffered, because every path has about 3.9 us of slack and the
+# sequencer's pins reach the clock generator and the READY clamp over a few micrometres. Each cell
+# left out also leaves the transistor benches, where the sequencer costs half the CPU.
+export ABC_AREA = 1
+export DONT_BUFFER_PORTS = 1
 
 # floorplan and placement
 # Keep the utilisation low, because the platform's power grid needs a core over 54 um wide for its

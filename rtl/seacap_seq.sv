@@ -18,7 +18,9 @@ module seacap_seq (
     // Clamp the programmed count
     assign limit = (COUNT < MIN_COUNT) ? MIN_COUNT : COUNT;
 
-    // Count edges until READY, which caps the count at 15
+    // Count edges until READY
+    // READY rises once the count reaches or passes the limit, so a COUNT lowered while counting
+    // ends the count at the next CLK rise. The limit is 15 at most, so the count never wraps.
     assign edges_next = READY ? edges : edges + 4'd1;
 
     // Register both outputs so that neither can glitch while the count ripples
@@ -30,7 +32,7 @@ module seacap_seq (
         end else begin
             edges <= edges_next;
             HOLD  <= edges_next < HOLD_EDGES;
-            READY <= READY | (edges_next == limit);
+            READY <= READY | (edges_next >= limit);
         end
     end
 

@@ -15,10 +15,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = {
     "transfer": "extracted core",
     "wakeup": "extracted core",
-    "offset": "extracted core",
+    "offset": "signal path, extracted core",
     "supply": "extracted core",
     "powerdown": "extracted core",
-    "trim": "extracted core",
+    "trim": "signal path, extracted core",
     "core": "extracted core",
     "stability": "schematic",
     "startup": "schematic",
@@ -32,7 +32,7 @@ SOURCES = {
 STATUS = {"pass": "met", "fail": "unmet", "error": "unmet"}
 
 # units of the conditions of an 'at' row
-CONDITION_UNITS = {"temp": "°C", "vdd": "V"}
+CONDITION_UNITS = {"temp": "°C", "vdd": "V", "pulse_ns": "ns pulses"}
 
 
 class DatasheetError(RuntimeError):

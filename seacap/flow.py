@@ -6,6 +6,8 @@ import math
 import pathlib
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
+from collections import Counter
 
 CORNERS = ("slow", "fast")
 KINDS = ("setup_slack_ns", "hold_slack_ns")
@@ -36,6 +38,27 @@ def route_violations(metrics):
     if not all(isinstance(count, int) and count >= 0 for count in counts):
         raise FlowError(f"{path} gives {counts} for {', '.join(ROUTE_KEYS)}, not counts")
     return sum(counts)
+
+
+def drc_violations(report):
+    """{rule: markers} from the KLayout report database that the flow's DRC target writes."""
+    path = pathlib.Path(report)
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise FlowError(f"{path} is not a report database: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise FlowError(f"{path} has no items of a KLayout report database")
+    found = Counter()
+    for item in items:
+        rule = (item.findtext("category") or "").strip("'")
+        if item.tag != "item" or not rule:
+            raise FlowError(f"{path} holds a marker without a rule")
+        found[rule] += 1
+    return found
 
 
 def slacks(text):
@@ -72,9 +95,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--route", required=True, type=pathlib.Path, help="metrics JSON of the detailed route step")
     parser.add_argument("--timing", required=True, type=pathlib.Path, help="log of flow/timing.tcl")
+    parser.add_argument("--drc", required=True, type=pathlib.Path, help="report database of the flow's DRC target")
     options = parser.parse_args(argv)
     try:
-        violations = route_violations(options.route)
+        router = route_violations(options.route)
+        drc = drc_violations(options.drc)
         if not options.timing.is_file():
             raise FlowError(f"{options.timing} is missing")
         found = slacks(options.timing.read_text())
@@ -82,7 +107,11 @@ def main(argv=None):
         print(f"flow: failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"flow: {violations} routing violations", flush=True)
+    violations = router + sum(drc.values())
+    print(f"flow: {router} router violations", flush=True)
+    print(f"flow: {sum(drc.values())} DRC violations", flush=True)
+    for rule, count in sorted(drc.items()):
+        print(f"flow: DRC {rule} {count}", flush=True)
     lines = [f"route_violations = {violations}"]
     for kind in KINDS:
         value, corner = worst(found, kind)

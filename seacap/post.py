@@ -18,8 +18,9 @@ FULL_SCALE_FF = 350.0
 # band of the wake-up time in V
 WAKEUP_BAND_V = 2e-3
 
-# COUNT that the pdpulse bench programs
+# COUNT that the pdpulse bench programs, and the least record after its last pulse
 PDPULSE_COUNT = 6
+LAST_WINDOW_S = 0.5e-6
 
 COLUMNS = {
     "transfer": ["clk", "out", "dcff", "pd", "ready"],
@@ -189,6 +190,12 @@ def sample_before(time, signal, moment):
 
 
 def pdpulse(time, vectors, count=PDPULSE_COUNT):
+    """Wrong outcomes of the PD pulses that follow READY's rise.
+
+    Every pulse but the last must be followed by COUNT clock rises before the next one, so READY's
+    return is judged there. The record may stop LAST_WINDOW_S after the last pulse, which is then
+    judged only for READY falling, HOLD rising and READY not coming back early.
+    """
     clock, ready, hold = vectors["clk"], vectors["ready"], vectors["hold"]
     threshold = (clock.max() + clock.min()) / 2
     pulses = power_down_pulses(time, vectors["pd"])
@@ -200,10 +207,14 @@ def pdpulse(time, vectors, count=PDPULSE_COUNT):
 
     wrong = 0
     for index, (start, end) in enumerate(pulses):
-        stop = pulses[index + 1][0] if index + 1 < len(pulses) else time[-1]
+        last = index + 1 == len(pulses)
+        stop = time[-1] if last else pulses[index + 1][0]
         clocks_after = int(np.sum((clock_rises > end) & (clock_rises <= stop)))
-        if clocks_after < count:
+        if last and stop - end < LAST_WINDOW_S:
+            raise measure.MeasurementError(f"the record stops {(stop - end) * 1e9:.0f} ns after the last pulse")
+        if not last and clocks_after < count:
             raise measure.MeasurementError(f"pulse {index + 1} is followed by {clocks_after} clock rises, fewer than COUNT")
+        judge_return = clocks_after >= count
         phase = "PH1" if measure.value_at(time, clock, start)[0] > threshold else "PH2"
         faults = []
 
@@ -218,7 +229,8 @@ def pdpulse(time, vectors, count=PDPULSE_COUNT):
         else:
             back = ready_rises[(ready_rises > low_from) & (ready_rises < stop)]
             if back.size == 0:
-                faults.append("READY did not come back")
+                if judge_return:
+                    faults.append("READY did not come back")
             else:
                 clocks = int(np.sum((clock_rises > end) & (clock_rises <= back[0])))
                 if clocks < count:
@@ -230,7 +242,8 @@ def pdpulse(time, vectors, count=PDPULSE_COUNT):
             faults.append("HOLD not re-asserted")
 
         wrong += len(faults)
-        print(f"pdpulse: pulse {index + 1}, {(end - start) * 1e9:.1f} ns in {phase} at {start * 1e6:.3f} us: "
+        print(f"pdpulse: pulse {index + 1}, {(end - start) * 1e9:.1f} ns in {phase} at {start * 1e6:.3f} us"
+              + ("" if judge_return else f", {clocks_after} clock rises after it") + ": "
               + (", ".join(faults) if faults else "reset"), flush=True)
     return {"wrong_outcomes": wrong}
 

@@ -10,6 +10,7 @@ import sys
 BENCHES = pathlib.Path("benches/sequencer")
 RTL = pathlib.Path("rtl/seacap_seq.sv")
 CELL_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
+ROUTED = pathlib.Path("build/seq/orfs/results/ihp-sg13g2/seacap_seq/base/6_final.v")
 
 
 class SequencerError(RuntimeError):
@@ -62,21 +63,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/sequencer")))
     parser.add_argument("--json", type=pathlib.Path, default=pathlib.Path("build/seq/seacap_seq.json"))
+    parser.add_argument("--routed", type=pathlib.Path, default=ROUTED, help="the flow's routed Verilog")
     options = parser.parse_args(argv)
     options.out.mkdir(parents=True, exist_ok=True)
     cells = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     failures, unknowns = 0, 0
     try:
-        # Check the kit's cell models and write the gate netlist
+        # Check the kit's cell models, the routed netlist, and write the gate netlist
         missing = [name for name in CELL_MODELS if not (cells / name).is_file()]
         if missing:
             raise SequencerError(f"the kit's cell models {', '.join(missing)} are not in {cells}")
+        if not options.routed.is_file():
+            raise SequencerError(f"{options.routed} is missing; run make seq")
         netlist = gate_netlist(options.json, options.out)
-        views = {"RTL": ([RTL], ()), "gates": ([netlist, *(cells / name for name in CELL_MODELS)], ["GATES"])}
+        models = [cells / name for name in CELL_MODELS]
+        views = {"RTL": ([RTL], (), ""),
+                 "gates": ([netlist, *models], ["GATES"], "_gates"),
+                 "routed netlist": ([options.routed, *models], (), "_routed")}
 
-        # Run both benches on the RTL and on the gates
-        for view, (design, defines) in views.items():
-            suffix = "" if view == "RTL" else "_gates"
+        # Run both benches on each view
+        for view, (design, defines, suffix) in views.items():
             print(f"sequencer: self-checking bench on the {view}", flush=True)
             text = simulate(f"seacap_seq_tb{suffix}", [BENCHES / "seacap_seq_tb.sv", *design], options.out, defines)
             found = figure(text, "failures")

@@ -78,11 +78,56 @@ def test_garbled_route_metrics_fail(tmp_path):
         flow.route_violations(path)
 
 
-def test_main_prints_the_worst_figures(capsys):
-    assert flow.main(["--route", str(CASES / "5_2_route.json"), "--timing", str(CASES / "timing.log")]) == 0
+def test_drc_markers_of_a_known_report():
+    assert flow.drc_violations(CASES / "6_drc.lyrdb") == {"AFil.g/g1": 1, "M1.j/k": 2}
+
+
+def test_a_clean_drc_report_gives_none():
+    assert sum(flow.drc_violations(CASES / "6_drc_clean.lyrdb").values()) == 0
+
+
+def test_a_missing_drc_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.drc_violations(tmp_path / "6_drc.lyrdb")
+
+
+@pytest.mark.parametrize("cut, message", [(" <items>\n", "not a report database"),
+                                          (" </items>\n", "not a report database"),
+                                          ("   <category>'M1.j/k'</category>\n", "without a rule")])
+def test_a_garbled_drc_report_fails(tmp_path, cut, message):
+    text = (CASES / "6_drc.lyrdb").read_text()
+    assert cut in text
+    path = tmp_path / "6_drc.lyrdb"
+    path.write_text(text.replace(cut, "", 1))
+    with pytest.raises(flow.FlowError, match=message):
+        flow.drc_violations(path)
+
+
+def test_a_drc_report_without_items_fails(tmp_path):
+    path = tmp_path / "6_drc.lyrdb"
+    path.write_text("DRC not supported on this platform\n")
+    with pytest.raises(flow.FlowError):
+        flow.drc_violations(path)
+    path.write_text('<?xml version="1.0"?>\n<report-database>\n <categories/>\n</report-database>\n')
+    with pytest.raises(flow.FlowError, match="no items"):
+        flow.drc_violations(path)
+
+
+def main_arguments(drc=CASES / "6_drc.lyrdb", timing=CASES / "timing.log"):
+    return ["--route", str(CASES / "5_2_route.json"), "--timing", str(timing), "--drc", str(drc)]
+
+
+def test_main_adds_router_and_drc_violations(capsys):
+    assert flow.main(main_arguments()) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[-3:] == ["route_violations = 3", "setup_slack_ns = 3904.4571", "hold_slack_ns = 0.0972"]
+    assert "flow: 3 DRC violations" in out
+    assert out[-3:] == ["route_violations = 6", "setup_slack_ns = 3904.4571", "hold_slack_ns = 0.0972"]
 
 
 def test_main_fails_without_the_timing_log(tmp_path):
-    assert flow.main(["--route", str(CASES / "5_2_route.json"), "--timing", str(tmp_path / "timing.log")]) == 1
+    assert flow.main(main_arguments(timing=tmp_path / "timing.log")) == 1
+
+
+def test_main_fails_without_the_drc_report(tmp_path, capsys):
+    assert flow.main(main_arguments(drc=tmp_path / "6_drc.lyrdb")) == 1
+    assert "6_drc.lyrdb is missing" in capsys.readouterr().err

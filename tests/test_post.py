@@ -374,10 +374,11 @@ def test_main_fails_on_missing_columns(tmp_path):
     assert post.main(["transfer", "--dir", str(tmp_path)]) == 1
 
 
-# PD pulses: 20 ns in PH1 and PH2, then 50 ns in PH1 and PH2, as in the pdpulse bench
+# PD pulses: 20 ns in PH1 and PH2, then 50 ns in PH1 and PH2
+# The record stops 1 us after the first CLK rise that follows the last pulse.
 PULSES = [(0.5e-6 + 6 * PERIOD + 1e-6, 20e-9), (0.5e-6 + 12.5 * PERIOD + 1e-6, 20e-9),
           (0.5e-6 + 18 * PERIOD + 1e-6, 50e-9), (0.5e-6 + 24.5 * PERIOD + 1e-6, 50e-9)]
-STOP = 0.5e-6 + 30 * PERIOD + 1e-6
+STOP = 0.5e-6 + 25 * PERIOD + 1e-6
 
 
 def clock_rise_after(moment, rises):
@@ -417,18 +418,31 @@ def test_pdpulse_hold_not_reasserted(index):
     assert post.pdpulse(*pdpulse_record(hold_missing=(index,)))["wrong_outcomes"] == 1
 
 
-@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("index", range(3))
 def test_pdpulse_ready_one_clock_early(index):
     clocks = [6] * 4
     clocks[index] = 5
     assert post.pdpulse(*pdpulse_record(ready_clocks=clocks))["wrong_outcomes"] == 1
 
 
+@pytest.mark.parametrize("rises", [0, 1])
+def test_pdpulse_ready_back_early_after_the_last_pulse(rises):
+    # the record ends one CLK rise after the last pulse, which still shows an early READY
+    clocks = [6, 6, 6, rises]
+    assert post.pdpulse(*pdpulse_record(ready_clocks=clocks))["wrong_outcomes"] == 1
+
+
 def test_pdpulse_ready_late_or_missing():
-    # a READY one clock late is still back before the next pulse, but not before the end of the record
+    # a READY one clock late is still back before the next pulse, but a missing one is not
+    # A READY missing after pulse 2 stays missing after pulse 3 too, which counts again.
     assert post.pdpulse(*pdpulse_record(ready_clocks=(7, 6, 6, 6)))["wrong_outcomes"] == 1
-    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 6, 7)))["wrong_outcomes"] == 1
-    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 6, 40)))["wrong_outcomes"] == 1
+    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 40, 6, 6)))["wrong_outcomes"] == 2
+    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 40, 6)))["wrong_outcomes"] == 1
+
+
+def test_pdpulse_last_pulse_needs_no_return():
+    # READY due after the end of the record is no fault
+    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 6, 7)))["wrong_outcomes"] == 0
 
 
 @pytest.mark.parametrize("first, last", [(0, 3), (3, 0)])
@@ -438,6 +452,24 @@ def test_pdpulse_unequal_pulses_in_both_orders(first, last):
     clocks[last] = 0
     figures = post.pdpulse(*pdpulse_record(ready_clocks=clocks, ready_stays=(first,), hold_missing=(first,)))
     assert figures["wrong_outcomes"] == 3
+
+
+def two_pulse_record(ready_clocks=(6, 6)):
+    """The first two pulses of the record, which stops 1 us after the second, as a run of the pdpulse bench does."""
+    time, vectors = pdpulse_record(ready_clocks=(*ready_clocks, 6, 6))
+    stop = PULSES[1][0] + PULSES[1][1] + 1e-6
+    keep = time < stop
+    return time[keep], {name: values[keep] for name, values in vectors.items()}
+
+
+def test_pdpulse_two_pulses_of_one_width():
+    # one run of the bench holds one width in PH1 and then in PH2
+    assert post.pdpulse(*two_pulse_record())["wrong_outcomes"] == 0
+    assert post.pdpulse(*two_pulse_record(ready_clocks=(5, 6)))["wrong_outcomes"] == 1
+    assert post.pdpulse(*two_pulse_record(ready_clocks=(6, 0)))["wrong_outcomes"] == 1
+    time, vectors = two_pulse_record()
+    vectors["hold"] = np.where(time > PULSES[1][0], 0.0, vectors["hold"])
+    assert post.pdpulse(time, vectors)["wrong_outcomes"] == 1
 
 
 def test_pdpulse_needs_ready_before_the_first_pulse():
@@ -458,11 +490,17 @@ def test_pdpulse_needs_pulses_after_a_release():
 
 
 def test_pdpulse_record_cut_short_fails():
-    # the last window must hold COUNT clock rises
+    # a window before the last must hold COUNT clock rises, and the last one 0.5 us
     time, vectors = pdpulse_record()
-    keep = time < clock_rise_after(PULSES[3][0], 5) + 1e-6
-    with pytest.raises(measure.MeasurementError):
+    keep = time < PULSES[3][0] + 0.3e-6
+    with pytest.raises(measure.MeasurementError, match="after the last pulse"):
         post.pdpulse(time[keep], {name: values[keep] for name, values in vectors.items()})
+    time, vectors = pdpulse_record()
+    vectors["pd"] = np.where(time >= PULSES[2][0], 0.0, vectors["pd"])
+    vectors["pd"] = np.where((time >= PULSES[3][0]) & (time < PULSES[3][0] + 50e-9), 1.2, vectors["pd"])
+    vectors["pd"] = np.where((time >= PULSES[1][0] + 4 * PERIOD) & (time < PULSES[1][0] + 4 * PERIOD + 50e-9), 1.2, vectors["pd"])
+    with pytest.raises(measure.MeasurementError, match="pulse 2"):
+        post.pdpulse(time, vectors)
 
 
 def test_main_prints_pdpulse(tmp_path, capsys):

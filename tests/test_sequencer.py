@@ -48,5 +48,14 @@ def test_a_bench_that_stops_fails(tmp_path):
 
 
 def test_a_missing_gate_netlist_fails(tmp_path, capsys):
-    assert sequencer.main(["--out", str(tmp_path), "--json", str(tmp_path / "none.json")]) == 1
-    assert "make seq" in capsys.readouterr().err
+    routed = tmp_path / "6_final.v"
+    routed.write_text("module seacap_seq; endmodule\n")
+    assert sequencer.main(["--out", str(tmp_path), "--json", str(tmp_path / "none.json"), "--routed", str(routed)]) == 1
+    assert "none.json is missing; run make seq" in capsys.readouterr().err
+
+
+def test_a_missing_routed_netlist_fails(tmp_path, capsys):
+    assert sequencer.main(["--out", str(tmp_path), "--routed", str(tmp_path / "6_final.v")]) == 1
+    err = capsys.readouterr().err
+    assert "6_final.v is missing; run make seq" in err
+    assert "failures" not in err

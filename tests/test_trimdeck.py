@@ -15,7 +15,7 @@ def test_committed_sources_are_the_generated_ones():
 
 def test_bench_runs_past_the_last_read():
     deck = (ROOT / "benches" / "trim.sp").read_text()
-    stop = float(re.search(r"^tran 10n ([0-9.]+)u 0 5n$", deck, re.M).group(1)) * 1e-6
+    stop = float(re.search(r"^tran 10n ([0-9.]+)u 0 \d+n$", deck, re.M).group(1)) * 1e-6
     assert stop >= trimdeck.stop_time()
     assert stop - trimdeck.stop_time() < 1e-6
 

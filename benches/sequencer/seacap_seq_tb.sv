@@ -9,6 +9,9 @@ module seacap_seq_tb;
     localparam real NEAR = 2.0;
     localparam int HOLD_CLOCKS = 2;
     localparam int LEAST_COUNT = 6;
+    localparam logic [3:0] FIRST_COUNT = 4'd12;
+    localparam logic [3:0] LOWERED_COUNT = 4'd6;
+    localparam int LOWERED_AT = 8;
 
     logic       clk = 1'b0;
     logic       pd = 1'b1;
@@ -18,6 +21,7 @@ module seacap_seq_tb;
 
     integer seed = 20931;
     int rises = 0;
+    bit model_ready = 1'b0;
     int checks = 0;
     int failures = 0;
     bit reached_ready [16];
@@ -35,12 +39,19 @@ module seacap_seq_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // Reference model
-    // The model counts CLK rises seen with PD low since PD last rose, and derives both
-    // outputs from that number alone.
-    always @(posedge pd) rises = 0;
+    // The model counts CLK rises seen with PD low since PD last rose. HOLD follows from that
+    // number alone, and READY is set at the first rise at which it reaches the clamped COUNT of
+    // that moment, so a COUNT lowered while counting gives READY at the next rise.
+    always @(posedge pd) begin
+        rises = 0;
+        model_ready = 1'b0;
+    end
 
     always @(posedge clk) begin
-        if (pd === 1'b0) rises = rises + 1;
+        if (pd === 1'b0) begin
+            rises = rises + 1;
+            if (rises >= clocks_to_ready(count)) model_ready = 1'b1;
+        end
     end
 
     function automatic int clocks_to_ready(input logic [3:0] programmed);
@@ -52,7 +63,7 @@ module seacap_seq_tb;
     endfunction
 
     function automatic logic expected_ready();
-        return !pd && rises >= clocks_to_ready(count);
+        return !pd && model_ready;
     endfunction
 
     // Compare outputs with the model
@@ -130,6 +141,37 @@ module seacap_seq_tb;
         repeat (number) @(posedge clk);
     endtask
 
+    // Lower COUNT in the middle of a count, then expect READY at the next rise and HOLD low
+    task automatic lower_count_while_counting();
+        count = FIRST_COUNT;
+        set_pd_mid_period(1'b0);
+        wait_rises(LOWERED_AT);
+        #(PERIOD / 4) count = LOWERED_COUNT;
+        if (ready !== 1'b0) begin
+            failures = failures + 1;
+            $display("READY is %b before the rise after COUNT was lowered, not 0", ready);
+        end
+        @(posedge clk);
+        #1;
+        if (ready !== 1'b1) begin
+            failures = failures + 1;
+            $display("READY is %b at the rise after COUNT was lowered from %0d to %0d, not 1",
+                     ready, FIRST_COUNT, LOWERED_COUNT);
+        end
+        repeat (2 * 16) begin
+            @(posedge clk);
+            #1;
+            if (hold !== 1'b0 || ready !== 1'b1) begin
+                failures = failures + 1;
+                $display("HOLD %b, READY %b at %0.3f ns after COUNT was lowered, not 0 and 1", hold, ready, $realtime);
+            end
+        end
+        set_pd_mid_period(1'b1);
+        wait_rises(2);
+        $display("COUNT lowered from %0d to %0d at rise %0d, done at %0.1f us, %0d failures so far",
+                 FIRST_COUNT, LOWERED_COUNT, LOWERED_AT, $realtime / 1000.0, failures);
+    endtask
+
     // Run every COUNT
     initial begin
         int limit;
@@ -170,6 +212,8 @@ module seacap_seq_tb;
             wait_rises(2);
             $display("COUNT %2d done at %0.1f us, %0d failures so far", programmed, $realtime / 1000.0, failures);
         end
+
+        lower_count_while_counting();
 
         // Fail the run if any COUNT never reached READY
         foreach (reached_ready[programmed]) begin

@@ -126,7 +126,7 @@ Read OUT just before CLK falls. OUT starts each hold from VCM and returns to VCM
 | seacap_sh | circuits/seacap_sh.sp | flip-around S/H with a 1 pF hold capacitor and a two-stage Miller OTA driving 2 pF |
 | seacap_clkgen | circuits/seacap_clkgen.sp | non-overlap generator with RC delays and early phases, PD parking, VDDL header and discharge, sequencer reset restarted by PD, READY clamp |
 | seacap_bias | circuits/seacap_bias.sp | constant-gm beta multiplier with an rppd resistor, start-up and power-down switches |
-| seacap_seq | rtl/seacap_seq.sv | wake-up sequencer, synthesised to the kit's cells (28 cells, 6 flip-flops); HOLD keeps PH1 for two clocks |
+| seacap_seq | rtl/seacap_seq.sv | wake-up sequencer, placed and routed by the kit's stock OpenROAD flow (43 cells, 6 flip-flops, 354 MOSFETs) and simulated from its routed netlist; HOLD keeps PH1 for two clocks |
 | seacap_top | circuits/seacap_top.sp | top level, included by the benches; estimated wire loads of the nets outside the core are in circuits/seacap_wires.sp |
 
 Every device carries its gm/ID, L and the budget it serves in a comment beside it.
@@ -167,7 +167,9 @@ Run the long records of the readout model at tt (under a minute each), the full 
 
     make model-transfer model-spectrum
 
-Run the sequencer's Icarus benches (seconds) and its OpenROAD flow (about 2 minutes on 2 cores):
+Build the sequencer: `make seq` takes the RTL through the kit's stock OpenROAD flow into build/seq/orfs (about 2 minutes on 2 cores) and writes build/seq/seacap_seq.sp, the routed design's transistor netlist that every transistor bench simulates, from the flow's write_cdl output (seacap/seq_netlist.py).
+`make all` runs it with the rest of the build.
+Run the sequencer's Icarus benches (seconds) on the RTL, the Yosys gates and the routed Verilog, and the flow again as its sign-off bench does:
 
     make sequencer flow
 
@@ -210,19 +212,23 @@ The three planted faults of signoff/seacap.toml took 23 s and the layout fault 6
 ## Benches
 
 Every bench is a plain ngspice deck in benches/, except the four command benches (noise, model, sequencer, flow), which write and run their own decks or tools.
-The whole-circuit benches include benches/macro_fixture.sp, which holds the sources (benches/sources_fixture.sp) and the sensor (benches/sensor_fixture.sp).
+The whole-circuit benches (transfer, wakeup, supply, powerdown) include benches/macro_fixture.sp, which holds the macro with its sequencer, the sources (benches/sources_fixture.sp) and the sensor (benches/sensor_fixture.sp).
+The offset, trim and core benches judge the signal path and include benches/signal_fixture.sp, which holds every analog block on transistors with the same sources and sensor, but leaves the sequencer out and holds HOLD low.
+The sequencer acts only until HOLD falls, and its standard cells cost as much CPU as all the analog blocks together.
 The sources are CLK with 2 ns edges through 1 kΩ, PD through 1 kΩ, and VP, VN and VCM each through 1 kΩ with 20 pF of decoupling.
 The sensor is two 2.63 pF plates with 1.32 pF of back capacitance each, with ΔC stepped by a charge-conserving element, and OUT is loaded with 2 pF.
-Each bench sets COUNT: 8, or 6 in the wake-up bench.
-PD is released 1 µs into each run, and HOLD keeps PH1 for the first two clocks.
+Each whole-circuit bench sets COUNT: 8, or 6 in the wake-up bench.
+PD is released 1 µs into each run. With the sequencer, HOLD keeps PH1 for the first two clocks.
+Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns.
+The offset, supply, power-down and PD pulse decks also use ngspice's KLU solver, whose operating point converges at every corner that they run; with KLU the operating point of the transfer, trim, wake-up and core decks failed at ss_cold, so those decks use the default solver (doc/design_notes.rst, Sign-off run time).
 
 | Bench | What it measures |
 |---|---|
-| trim | held OUT at each magnitude bit alone and at ±127, for both signs, with the sensitivity of the same run; each carry step (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) is the bit's weight less the weights below it; the stimulus is benches/trim_sources.sp, written by `python3 -m seacap.trimdeck` (`make benches`) |
-| pdpulse | clock generator, sequencer and bias on transistors with COUNT = 6: PD pulses of 20 and 50 ns in PH1 and in PH2 after READY, with the wrong outcomes counted (READY not falling, HOLD not re-asserted, READY back early or not at all) |
+| trim | signal path with the sequencer left out and HOLD held low: held OUT at each magnitude bit alone and at ±127, for both signs, with the sensitivity of the same run; each carry step (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) is the bit's weight less the weights below it; the stimulus is benches/trim_sources.sp, written by `python3 -m seacap.trimdeck` (`make benches`) |
+| pdpulse | clock generator, sequencer and bias on transistors with COUNT = 6: PD pulses of 20 and 50 ns in PH1 and in PH2, each after READY has risen, with the wrong outcomes counted (READY not falling, HOLD not re-asserted, READY back early, or READY not back before the next pulse); the record stops one clock rise after the last pulse, so only the first three pulses are judged for READY's return |
 | transfer | held OUT over nine ΔC levels from −350 to +350 fF, one conversion each; slope and nonlinearity by seacap.post, and the CLK rises to READY with COUNT = 8 |
 | wakeup | time from PD release until the held OUT stays within 2 mV of its last value, at ΔC = +350 fF; with COUNT = 6, the CLK rises until READY rises, READY's later falls, and the held samples after READY outside 2 mV |
-| offset | held OUT minus VCM at ΔC = 0 and trim code 0, the first conversion after HOLD |
+| offset | signal path with the sequencer left out and HOLD held low: held OUT minus VCM at ΔC = 0 and trim code 0, the second conversion after the release |
 | supply | mean VDD current over two periods of conversion |
 | powerdown | mean VDD current over two periods with PD high and CLK running |
 | stability | loop phase margin of each OTA in its phase configuration, by Middlebrook's method, each biased by its own bias block and with 1 pF on CTR |
@@ -230,8 +236,8 @@ PD is released 1 µs into each run, and HOLD keeps PH1 for the first two clocks.
 | clkgen | non-overlap, early lead, edges, reset release and power-down current of the clock generator alone (no row) |
 | noise | command bench (seacap/readout.py): .noise of the extracted core in PH1 and PH2 and of the S/H in hold, each with its switches as transistors, the bias block and 1 pF on CTR, folded by the CDS transfer and by sampling in seacap/model.py into the density at OUT at 100 Hz; an estimate, because ngspice has no periodic noise analysis (doc/model.rst) |
 | model | command bench: the model's sensitivity from block runs at the same corner (CF and Csum from an AC run of the extracted core, the OTA gains over the output range, the charge that S1 injects), against a transistor transfer of the core, the S/H, the clock generator and the bias at ΔC = −350, 0 and +350 fF; and the dynamic range over the model's noise |
-| sequencer | command bench (seacap/sequencer.py): the self-checking Icarus testbench against a reference model over every COUNT with PD asserted and released at seeded points, and the reset test that counts unknown outputs after PD, each on the RTL and on the synthesised gates with the kit's cell models |
-| flow | command bench (flow/run.sh): the sequencer through the kit's stock OpenROAD flow with slow and fast corners, then timed at each corner with a 5 % derate on the final layout; route violations and the worst setup and hold slack |
+| sequencer | command bench (seacap/sequencer.py): the self-checking Icarus testbench against a reference model over every COUNT with PD asserted and released at seeded points, and the reset test that counts unknown outputs after PD, each on the RTL, on the Yosys gates and on the routed Verilog with the kit's cell models; the self-checking bench also lowers COUNT from 12 to 6 while counting |
+| flow | command bench (flow/run.sh): the sequencer through the kit's stock OpenROAD flow with slow and fast corners, then timed at each corner with a 5 % derate on the final layout; route violations (the router's plus the markers of the platform's KLayout DRC deck on the final GDS, run without its global density rules) and the worst setup and hold slack |
 | core | the drawn core alone (signoff/seacap_ca.toml), clocked by the clock generator and biased by the bias block with HOLD low, with the sensor, the trim array and the S/H as its load: OUTCA at the end of each PH2 over nine ΔC levels, and its nonlinearity |
 
 The held output is read 20 ns before CLK falls. The sample read there was taken in the PH2 before it, so the scripts pair each read with the ΔC of that PH2.
@@ -244,4 +250,4 @@ Four planted faults check that the sign-off catches a designer's slip, each a pa
 | cf_unit_flipped (signoff/seacap_ca.toml) | a CF unit drawn the other way round, so that its bottom plate lands on CTR | LVS |
 | nulling_resistor_bypassed | the Miller capacitor wired past the nulling resistor | the PH1 phase margin (stability_reset) |
 | input_pair_narrow | the charge amplifier's input pair drawn 1.2 µm wide in place of 5 µm, in the schematic and the layout | the noise estimate at ff_hot (noise) |
-| ready_one_clock_early | READY compared with one less than the clamped COUNT | the self-checking Icarus bench (sequencer_bench) |
+| ready_one_clock_early | READY raised once the count reaches one less than the clamped COUNT | the self-checking Icarus bench (sequencer_bench) |
