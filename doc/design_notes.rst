@@ -203,6 +203,90 @@ The second conversion was within 0.2 uV of the third at ss_cold and within 0.5 u
 The trim bench, which runs at every corner, therefore makes its first change on the third CLK rise, so that its reference level is read in the second conversion.
 The offset row is judged at tt alone, so the offset bench releases PD at 0.1 us, before the first CLK rise, and reads the first conversion, which came within 0.4 to 1.4 uV of the third in three samples with the final deck.
 
+**Trials of KLU and the 10 ns step cap, by corner.**
+Each entry is a run with the routed sequencer of 43 cells, and gives whether the transient ran through and how ngspice reached the operating point (gmin or source stepping, or its transient fallback).
+Trial A is a whole ``.ci/run`` in the working tree before commit d99f40d, with KLU and a 10 ns cap in every deck; trial B is ``signoff sim`` at ss_cold without KLU; the PD pulse trials are ``signoff sim`` of that bench alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 20 18
+
+   * - Deck
+     - Setting
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transfer
+     - KLU, 10 ns (A)
+     - ran, gmin
+     - ran, transient fallback
+     - ran, gmin
+   * - transfer
+     - 10 ns (B)
+     -
+     - ran, gmin
+     -
+   * - wakeup
+     - KLU, 10 ns (A)
+     - ran, gmin
+     - ran, transient fallback
+     - ran, source
+   * - wakeup
+     - 10 ns (B)
+     -
+     - ran, gmin
+     -
+   * - trim
+     - KLU, 10 ns (A)
+     - ran, gmin
+     - ran, transient fallback
+     - ran, gmin
+   * - trim
+     - 10 ns (B)
+     -
+     - ran, gmin
+     -
+   * - core
+     - KLU, 10 ns (A)
+     - ran, gmin
+     - ran, transient fallback
+     - ran, gmin
+   * - core
+     - 10 ns (B)
+     -
+     - ran, gmin
+     -
+   * - offset, 30 samples
+     - KLU, 10 ns (A)
+     - ran, gmin
+     -
+     -
+   * - supply
+     - KLU, 10 ns (A)
+     - ran, gmin
+     -
+     -
+   * - powerdown, -20 and 85 C
+     - KLU, 10 ns (A)
+     - ran, gmin and source
+     - ran, gmin
+     - ran, gmin
+   * - pdpulse, four pulses
+     - 5 ns, no KLU (A)
+     - stopped by hand at 11 CPU-minutes
+     - stopped at 48.5 us
+     - stopped by hand at 11 CPU-minutes
+   * - pdpulse, one width a run
+     - KLU, 10 ns
+     - ran, both widths
+     - ran, both widths
+     - stopped at 102.06 us, both widths
+   * - pdpulse, one width a run
+     - KLU, 20 ns
+     - stopped at 78.625 us
+     - stopped at 78.625 us
+     - stopped at 78.625 us
+
 **KLU made the operating point fail at ss_cold.**
 With ``.option klu`` the transfer, trim, wake-up and core decks at ss_cold failed gmin and source stepping and fell back to ngspice's transient operating point, which signoff notes as a hazard, although every figure matched the runs without KLU.
 The operating point of the trim deck at ss_cold converged by gmin stepping without KLU and failed with it (two hand runs of the same deck with ``op``).
@@ -219,6 +303,13 @@ With KLU and a 10 ns cap the same deck ran through at ss_cold, and its runs of o
 The record now stops 1 us after its second pulse, before that CLK rise, because the second pulse is judged only for READY falling and HOLD rising.
 A 20 ns cap stopped all six PD pulse runs at the CLK rise 78.625 us into the record, on node clk, where the 20 ns cap had also stopped the transfer, trim and PD pulse decks before, and ``.option delmin=1e-22`` did not carry it past that point (hand run at tt).
 Each of these stops asks for a step near 1e-20 s exactly at a CLK edge, which is the spacing of double-precision times near 100 us, so they appear to come from ngspice's breakpoint arithmetic rather than from the circuit.
+
+**The sign-off still exceeds its time budget.**
+The clean-clone ``.ci/run`` of commit d99f40d took 2112 s and 229.7 CPU-minutes on 8 cores, against 3782 s and 416 CPU-minutes before, and the aim of 30 minutes and 200 CPU-minutes.
+The PD pulse bench took 57.8 of them, 5.9 s of CPU a simulated microsecond with only the bias, the clock generator and the routed sequencer, whose 354 MOSFETs cost about as much as all the analog blocks.
+The offset samples took 64 s each for 12.35 us, because the release and the first reset cost more than a later period, so reading the first conversion saved less than its length suggests.
+Without KLU the transfer, trim, wake-up and core decks took 4 to 17 % more CPU than with it in attempt 1.
+The three attempts are in the README's CI time section.
 
 Bench fixture
 -------------
@@ -271,4 +362,4 @@ Main job
 
 **ngspice tells nothing while it runs under signoff.**
 signoff starts ngspice with ``set norefvalue``, which turns off the progress lines of a batch transient, and the deck writes its record only at the end.
-``make curve`` therefore reads the CPU time of its ngspice process every 30 s and prints it against the expected total, with the simulated time that the measured rate of about 10 CPU-s a simulated microsecond suggests.
+``make curve`` therefore reads the CPU time of its ngspice process every 30 s and prints it against the expected total, with the simulated time that the measured rate of about 10 CPU-s a simulated microsecond suggests. With the 10 ns step cap the clean-clone run of commit d99f40d took 8.4 CPU-s a simulated microsecond at tt, so its estimate of the simulated time now runs about 16 % low.

@@ -160,22 +160,22 @@ Figures of R1 to R21 and P1 to P4 come from the runs that each entry names.
      - medium
      - The routed sequencer was not the one simulated: the transistor benches and the gate-level Icarus view used the 28-cell synthesis netlist, while the flow routed another netlist, and no check linked the two.
      - The build takes the sequencer through the kit's stock OpenROAD flow and writes the routed design's transistor netlist with OpenROAD's write_cdl and the kit's CDL file (seacap/seq_netlist.py). The top level's instance line follows its alphabetical port order. The routed Verilog is a third view of both Icarus benches.
-     - {R16}
+     - sequencer bench, clean-clone run of commit d99f40d: 0 failures and 0 unknown outputs on the RTL, the Yosys gates and the routed Verilog; every whole-circuit bench and the PD pulse bench simulate the routed netlist of 43 cells and 354 MOSFETs, with every row met at every corner in that run (active current 15.71 uA at tt); tests/test_seq_netlist.py
    * - R17
      - medium
      - 0.25 ns of clock uncertainty also applied to hold, on a propagated clock with a 5 % derate, so the clock tree step inserted 15 hold-delay cells, some on the static COUNT inputs and on READY.
      - The uncertainty applies to setup only. COUNT and READY carry false paths for hold, each with its reason in the SDC: COUNT is static configuration, and READY feeds only the asynchronous clamp.
-     - {R17}
+     - flow rows, clean-clone run of commit d99f40d: worst setup slack 3905.253 ns and worst hold slack 0.216 ns over the slow and fast corners; the routed netlist fell from 53 to 38 cells with the old RTL and no hold-delay cell, and holds 43 cells with the new compare after area mapping without port buffers (hand runs of the flow)
    * - R18
      - medium
      - READY waited for the count to equal the limit, so a COUNT lowered while counting made the counter run past 15 and wrap, re-assert HOLD, and raise READY 22 clocks after the release.
      - READY rises once the count reaches or passes the limit.
-     - {R18}
+     - the self-checking bench lowers COUNT from 12 to 6 after the eighth CLK rise: 0 failures on the RTL, the gates and the routed Verilog in the clean-clone run of commit d99f40d; the RTL with the equality compare failed that step 39 times (hand run on a copy)
    * - R19
      - low
      - The flow's violation figure came from the router's report, before fill, and the platform's KLayout DRC deck never ran.
      - The flow script runs the flow's own KLayout DRC target and adds its count to the router's. A missing or unreadable report fails the bench.
-     - {R19}
+     - flow_routing, clean-clone run of commit d99f40d: 0 router violations and 0 markers of the platform's deck without its global density rules; tests/test_flow.py reads a known report with markers and fails on a garbled report and a missing one. With the global density rules the deck gives 15 markers, every one a density rule, which the chip's fill must meet; signoff/pending lists that check as left out
    * - R20
      - low
      - PD is a false path, so recovery and removal go unchecked, and the SDC gave no reason.
@@ -185,7 +185,7 @@ Figures of R1 to R21 and P1 to P4 come from the runs that each entry names.
      - high
      - CI took 50 to 63 minutes and 345 to 416 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes. The sequencer's cells held half the CPU of every whole-circuit run.
      - The offset and trim benches run the signal path with the sequencer left out and HOLD held low. The offset bench releases PD before the first CLK rise and reads the first conversion, and the trim bench reads its reference in the second. The PD pulse bench runs each width on its own and stops 1 us after its PH2 pulse. Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns, and KLU is kept where the operating point converges at every corner. The sequencer's flow maps for area and leaves its ports unbuffered (43 cells).
-     - {R21}
+     - the clean-clone ``.ci/run`` of commit d99f40d: 2112 s of wall time and 229.7 CPU-minutes on 8 cores, against 3782 s and 416 before. Still over the aim of 30 minutes and 200 CPU-minutes after three recorded attempts, so it stays in signoff/pending, and the README gives the table of each bench's CPU-minutes and the attempts
    * - P1
      - high
      - PH1 settling was judged on CTR, but a residual there reaches OUT multiplied by Csum/CF (about 8.2) and depends on the sample before, so a larger PH1 capacitor could break the nonlinearity row.
@@ -205,4 +205,4 @@ Figures of R1 to R21 and P1 to P4 come from the runs that each entry names.
      - medium
      - The plan's CI table summed to 220 CPU-minutes, left out the drawn-block configurations, and at the 6.6 to 6.8 busy cores of earlier runs 224 CPU-minutes is about 33 minutes.
      - The plan names KLU and the step cap as the lever to reach 200 CPU-minutes. The 10 ns cap is in every whole-circuit deck, and KLU in those whose operating point converges with it at every corner.
-     - {P4}
+     - as R21

@@ -23,11 +23,12 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 788b2ab with an empty HOME, on 8 cores.
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit d99f40d with an empty HOME, on 8 cores.
 Both configurations ended SIGNOFF PASS, and every planted fault was caught.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same figures, generated from that run's folders.
 In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
-The whole-circuit rows simulate every analog block as transistors together with the synthesised sequencer as the kit's cell netlists.
+The whole-circuit rows simulate every analog block as transistors together with the routed sequencer as the kit's cell netlists.
+The offset and trim rows simulate the signal path, every analog block as transistors with the sequencer left out and HOLD held low, which it is once the wake-up is over.
 The stability rows simulate each OTA with its switches as transistors and its own bias block, the start-up row the bias alone, and the PD pulse row the clock generator, the sequencer and the bias.
 The noise figure is an estimate from transistor .noise spectra folded by the readout model, because ngspice has no periodic noise analysis (doc/model.rst).
 
@@ -35,27 +36,27 @@ The noise figure is an estimate from transistor .noise spectra folded by the rea
 |---|---|---|---|---|---|---|
 | sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7049 | | | extracted | met |
 | sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7049 | 0.6402 | 0.7821 | extracted | met |
-| nonlinearity (% of full scale) | at most 0.2 | 0.0031 | 0.0250 | 0.0096 | extracted | met |
-| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.324 | | | extracted | met |
-| active_current (uA) | at most 20 at tt | 15.70 | | | extracted | met |
+| nonlinearity (% of full scale) | at most 0.2 | 0.0032 | 0.0246 | 0.0097 | extracted | met |
+| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.339 | | | signal path, extracted | met |
+| active_current (uA) | at most 20 at tt | 15.71 | | | extracted | met |
 | powerdown_current (nA), at -20 / 85 C | at most 300 | 0.24 / 11.0 | 0.041 / 2.22 | 1.65 / 65.0 | extracted | met |
 | wakeup (us) | at most 100 | 26.82 | 26.82 | 26.82 | extracted | met |
-| trim_unit (fF), largest carry step | at most 2 | 1.076 | 1.175 | 0.982 | extracted | met |
-| trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | extracted | met |
+| trim_unit (fF), largest carry step | at most 2 | 1.076 | 1.177 | 0.982 | signal path, extracted | met |
+| trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | signal path, extracted | met |
 | stability_reset (deg) | at least 60 | 70.46 | 71.76 | 65.90 | schematic | met |
 | stability_transfer (deg) | at least 60 | 93.09 | 92.53 | 92.76 | schematic | met |
 | stability_hold (deg) | at least 60 | 84.84 | 85.62 | 83.70 | schematic | met |
 | bias_startup (us) | at most 20 | 0.39 | 0.56 | 0.31 | schematic | met |
-| core_nonlinearity (%), the core alone | at most 0.2 | 0.0044 | 0.0760 | 0.0083 | extracted | met |
+| core_nonlinearity (%), the core alone | at most 0.2 | 0.0043 | 0.0764 | 0.0082 | extracted | met |
 | noise (dBV/rtHz at 100 Hz) | at most -106 | -108.39 | -110.33 | -106.52 | model, from .noise of the extracted core | met |
 | noise_stretch (dBV/rtHz), stretch | at most -110 | -108.39 | -110.33 | -106.52 | model | missed at tt and ff_hot |
 | model_agreement (%) | at most 2 | 0.106 | 0.776 | 0.047 | model against a three-level transistor transfer, extracted | met |
 | dynamic_range (dB), stretch | at least 94 | 93.23 | 94.36 | 92.26 | model | missed at tt and ff_hot |
-| sequencer_bench (failures) | 0 | 0 | | | RTL and gates in Icarus | met |
-| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL and gates in Icarus | met |
-| flow_routing (violations) | 0 | 0 | | | OpenROAD flow | met |
-| flow_setup (ns), worst of slow and fast with 5 % derate | at least 0 | 3904.457 | | | OpenROAD flow | met |
-| flow_hold (ns), worst of slow and fast with 5 % derate | at least 0 | 0.097 | | | OpenROAD flow | met |
+| sequencer_bench (failures) | 0 | 0 | | | RTL, gates and routed Verilog in Icarus | met |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL, gates and routed Verilog in Icarus | met |
+| flow_routing (violations), router and KLayout DRC | 0 | 0 | | | OpenROAD flow | met |
+| flow_setup (ns), worst of slow and fast with 5 % derate | at least 0 | 3905.253 | | | OpenROAD flow | met |
+| flow_hold (ns), worst of slow and fast with 5 % derate | at least 0 | 0.216 | | | OpenROAD flow | met |
 
 The project adds rows of its own in signoff/seacap.toml, from the reviews of the plan and of the landed circuit:
 
@@ -65,8 +66,8 @@ The project adds rows of its own in signoff/seacap.toml, from the reviews of the
 | transfer_ready_count (CLK rises from PD release to READY, COUNT = 8, which a reversed bus reads as 6) | exactly 8 | 8 | 8 | 8 | extracted | met |
 | wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | extracted | met |
 | wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | extracted | met |
-| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | extracted | met |
-| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, in PH1 and PH2) | 0 | 0 | 0 | 0 | schematic | met |
+| trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | signal path, extracted | met |
+| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, one run each, in PH1 and PH2) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, routed sequencer | met |
 
 The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports) and caught its planted layout fault.
 The extracted core lowers the sensitivity at tt from 0.7092 mV/fF (every block on the schematic, `make curve` on commit 0e6d3a5) to 0.7049 mV/fF, because the 6 fF that the layout puts between CTR and F lies in parallel with CF.
@@ -76,8 +77,8 @@ The offset is small because CDS removes the OTA offset in the charge amplifier, 
 The noise row keeps 0.5 dB of margin at ff_hot, where the OTA's noise frozen on the summing node when S1 opens is largest, and the two stretch rows are met only at ss_cold (doc/model.rst).
 The PD pulse bench puts 0.01 fF from every node to ground, without which ngspice stopped at ss_cold (doc/design_notes.rst).
 
-No row is open, so [signoff/pending](signoff/pending), which CI prints, holds no key.
-It lists the missed stretch rows and two observations that no row judges.
+No row of the specification is open. [signoff/pending](signoff/pending), which CI prints, holds a key for each block whose limits file waits for its layout (seacap_sh, seacap_trim and seacap_bias), which no run judges yet.
+It also lists the missed stretch rows, the CI time that is still over its aim, the global density rules left out of the sequencer's DRC, and two observations that no row judges.
 Each run's own record is build/signoff/NAME/spec/table.md, with one value for each corner in values.csv beside it.
 
 ![Transfer curve at tt](doc/plots/transfer_tt.png)
@@ -141,7 +142,7 @@ Every Python package that the specification names (numpy, scipy, matplotlib, gds
 
 Run the main job, the ΔC-to-output transfer curve of the whole circuit at tt.
 It runs `signoff sim signoff/seacap.toml transfer --corner tt`, so the charge-amplifier core is simulated from its extraction, and it builds the layout first if build/gds/seacap_ca.gds is missing.
-The transient takes about 17 minutes (16.6 CPU-minutes of ngspice at tt on this machine while other runs shared it).
+The transient takes about 14 minutes (13.7 CPU-minutes of ngspice at tt in the clean-clone run of commit d99f40d, while other runs shared the machine).
 ngspice prints nothing while it runs under signoff, so every 30 s the job prints the elapsed minutes, the CPU-minutes of ngspice against the expected total, and the simulated time that this suggests.
 At the end it prints signoff's rows, a table of OUT at each ΔC level with its fit and residual, the sensitivity and the nonlinearity, and draws doc/plots/transfer_tt.png from the run folder build/signoff/seacap.sim.transfer/spec/transfer/tt:
 
@@ -181,33 +182,49 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 788b2ab ran on 8 cores with an empty HOME and took 3782 s of wall time (63 minutes) and 416 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes.
-It starts both sign-offs together: signoff/seacap.toml took 3630 s and 395 CPU-minutes, and signoff/seacap_ca.toml 529 s and 18 CPU-minutes.
-A second clean-clone run, of commit 261c76f, which changes only the documents and the datasheet generator, ended SIGNOFF PASS on both configurations with the same figures in 3249 s of wall time and 364 CPU-minutes.
-A third clean-clone run, of commit c117d69, which only moves the trim-level reading into one function that the trim figures and the trim plot share, ended SIGNOFF PASS on both configurations with the same figures in 3040 s of wall time and 345 CPU-minutes.
-A 2-core machine would need about 3 to 3.5 hours, so it would not finish within the 120-minute CI limit.
-The table gives the wall minutes of each bench at each corner in that run, from the modification times of each run's files (`make bench-times`, seacap/benchtime.py) or, for the command benches, from the CPU time that each prints.
-These are single-threaded runs, eight or more of which shared the machine, so the wall minutes of the decks exceed their CPU time.
+The clean-clone `.ci/run` of commit d99f40d ran on 8 cores with an empty HOME and took 2112 s of wall time (35 minutes) and 229.7 CPU-minutes of user time in all its processes, with 1.5 minutes of system time besides.
+That is still over the aim of 30 minutes and 200 CPU-minutes, and is listed as such in signoff/pending.
+Both configurations ended SIGNOFF PASS.
+signoff/seacap.toml took 1898 s and 212.4 CPU-minutes, signoff/seacap_ca.toml 384 s and 13.8 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
+A 2-core machine would need about 2 hours, at the edge of the 120-minute CI limit.
+The clean-clone run of commit 788b2ab, before this work, took 3782 s and 416 CPU-minutes.
 
-| Bench | tt | ss_cold | ff_hot | all corners |
-|---|---|---|---|---|
-| offset (30 samples at tt) | 154.1 | | | 154.1 |
-| trim | 24.9 | 28.6 | 25.2 | 78.7 |
-| transfer | 21.1 | 23.7 | 21.2 | 66.1 |
-| PD pulse | 22.8 | 21.4 | 20.2 | 64.4 |
-| wakeup | 11.0 | 12.1 | 10.7 | 33.7 |
-| powerdown, at -20 and 85 C | 3.6 | 3.8 | 3.2 | 10.5 |
-| supply | 6.7 | | | 6.7 |
-| model (CPU) | 3.1 | 3.2 | 2.3 | 8.6 |
-| noise (CPU) | 0.2 | 0.2 | 0.2 | 0.6 |
-| flow, sequencer (no corner) | about 2 | | | about 2 |
-| stability, startup | 0.2 | 0.2 | 0.2 | 0.6 |
-| core (signoff/seacap_ca.toml) | 8.2 | 8.6 | 7.7 | 24.6 |
+`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`).
+Runs of a swept row (the power-down temperatures, the PD pulse widths) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
+Each figure can be up to 1 s short a run, because the watcher reads /proc once a second.
 
-The 30 offset samples, the trim bench, the transfer bench and the PD pulse bench take most of it.
-Every whole-circuit run costs 7 to 10 s of CPU a simulated microsecond, about half of it in the sequencer's standard cells on VDDL, and the 5 ns step cap and the tight solver options cannot be relaxed without ngspice stopping (doc/design_notes.rst, Sign-off run time).
-A 20 ns cap ran an offset sample 31 % faster but stopped the transfer, trim and PD pulse decks at ss_cold.
-The three planted faults of signoff/seacap.toml took 23 s and the layout fault 6 s, because each reruns only its own short row.
+| Configuration | Bench | tt | ss_cold | ff_hot | all corners |
+|---|---|---|---|---|---|
+| seacap | pdpulse | 19.7 (2 runs) | 18.9 (2 runs) | 19.1 (2 runs) | 57.8 |
+| seacap | transfer | 13.7 | 17.3 | 13.5 | 44.5 |
+| seacap | offset | 32.0 (30 runs) | | | 32.0 |
+| seacap | wakeup | 9.2 | 10.4 | 8.9 | 28.6 |
+| seacap | trim | 8.8 | 10.1 | 8.4 | 27.3 |
+| seacap | model | 2.6 (7 runs) | 2.5 (6 runs) | 2.1 (6 runs) | 7.2 |
+| seacap | powerdown | 1.9 (2 runs) | 2.2 (2 runs) | 1.6 (2 runs) | 5.7 |
+| seacap | supply | 5.4 | | | 5.4 |
+| seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.1 (3 runs) | 0.3 |
+| seacap | stability | 0.1 | 0.1 | 0.1 | 0.2 |
+| seacap | startup | 0.1 | 0.1 | 0.1 | 0.2 |
+| seacap | all benches | 93.5 | 61.7 | 53.9 | 209.1 |
+| seacap_ca | core | 4.3 | 4.8 | 4.1 | 13.2 |
+| all | | 97.8 | 66.4 | 58.0 | 222.3 |
+
+The table that `.ci/run` printed also held 3.6 CPU-minutes of "other ngspice", which were hand runs on the same machine outside the CI run, and is left out here.
+The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the planted faults (28 s and 5 s), the build and the tests.
+
+A whole-circuit run costs 8.2 to 8.4 s of CPU a simulated microsecond (transfer, wake-up), the PD pulse bench 5.9 s with only the bias, the clock generator and the sequencer, and the signal path without the sequencer 3.5 to 5.2 s (trim, offset).
+The routed sequencer's 354 MOSFETs cost about as much as all the analog blocks together.
+Three recorded attempts have not met the aim (doc/design_notes.rst, Sign-off run time):
+
+| Attempt | What changed | CPU-minutes | Wall time |
+|---|---|---|---|
+| 1, `.ci/run` in the working tree | offset and trim without the sequencer, the offset read in the second conversion, KLU and a 10 ns cap in every deck; the PD pulse runs took an old deck and were stopped by hand, and ss_cold stopped at 48.5 us | 196, without a complete PD pulse bench | 2100 s |
+| 2, bench trials | a 20 ns cap stopped all six PD pulse runs at 78.625 us, and `.option delmin` did not carry them past; KLU left the transfer, trim, wake-up and core decks, whose operating point failed with it at ss_cold | | |
+| 3, the clean-clone run of d99f40d | the offset read in the first conversion after an early release, the PD pulse bench one width a run with KLU and a 10 ns cap, stopping before the CLK rise where ff_hot had stopped | 229.7 | 2112 s |
+
+The step cap is the lever that is left: a 20 ns cap ran an offset sample about 20 % faster, but ngspice stops at CLK edges with longer caps, each time asking for a step near 1e-20 s.
+`make bench-times` still gives the wall minutes of each run from the modification times of its files (seacap/benchtime.py).
 
 ## Benches
 
@@ -218,7 +235,7 @@ The sequencer acts only until HOLD falls, and its standard cells cost as much CP
 The sources are CLK with 2 ns edges through 1 kΩ, PD through 1 kΩ, and VP, VN and VCM each through 1 kΩ with 20 pF of decoupling.
 The sensor is two 2.63 pF plates with 1.32 pF of back capacitance each, with ΔC stepped by a charge-conserving element, and OUT is loaded with 2 pF.
 Each whole-circuit bench sets COUNT: 8, or 6 in the wake-up bench.
-PD is released 1 µs into each run. With the sequencer, HOLD keeps PH1 for the first two clocks.
+PD is released 1 µs into each run, or 0.1 µs in the offset bench. With the sequencer, HOLD keeps PH1 for the first two clocks.
 Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns.
 The offset, supply, power-down and PD pulse decks also use ngspice's KLU solver, whose operating point converges at every corner that they run; with KLU the operating point of the transfer, trim, wake-up and core decks failed at ss_cold, so those decks use the default solver (doc/design_notes.rst, Sign-off run time).
 
@@ -228,7 +245,7 @@ The offset, supply, power-down and PD pulse decks also use ngspice's KLU solver,
 | pdpulse | clock generator, sequencer and bias on transistors with COUNT = 6: PD pulses of 20 and 50 ns in PH1 and in PH2, each after READY has risen, with the wrong outcomes counted (READY not falling, HOLD not re-asserted, READY back early, or READY not back before the next pulse); the record stops one clock rise after the last pulse, so only the first three pulses are judged for READY's return |
 | transfer | held OUT over nine ΔC levels from −350 to +350 fF, one conversion each; slope and nonlinearity by seacap.post, and the CLK rises to READY with COUNT = 8 |
 | wakeup | time from PD release until the held OUT stays within 2 mV of its last value, at ΔC = +350 fF; with COUNT = 6, the CLK rises until READY rises, READY's later falls, and the held samples after READY outside 2 mV |
-| offset | signal path with the sequencer left out and HOLD held low: held OUT minus VCM at ΔC = 0 and trim code 0, the second conversion after the release |
+| offset | signal path with the sequencer left out and HOLD held low: held OUT minus VCM at ΔC = 0 and trim code 0, in the first conversion after a release at 0.1 µs, before the first CLK rise (within 2 µV of the third conversion at tt) |
 | supply | mean VDD current over two periods of conversion |
 | powerdown | mean VDD current over two periods with PD high and CLK running |
 | stability | loop phase margin of each OTA in its phase configuration, by Middlebrook's method, each biased by its own bias block and with 1 pF on CTR |
