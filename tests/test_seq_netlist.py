@@ -56,56 +56,43 @@ def test_a_missing_netlist_fails(tmp_path):
         convert(routed=tmp_path / "6_final.cdl")
 
 
-def test_a_truncated_netlist_fails(tmp_path):
-    path = tmp_path / "routed.cdl"
-    path.write_text((CASES / "routed.cdl").read_text().replace(".ENDS tiny", ""))
-    with pytest.raises(seq_netlist.NetlistError, match="no complete"):
-        convert(routed=path)
+# one edit to a case file each, with the error that it must raise
+EDITS = {
+    "truncated": ("routed.cdl", ".ENDS tiny", "", "no complete"),
+    "jumper source": ("routed.cdl", ".ENDS tiny", "V0 B[1] n1 0\n.ENDS tiny", "not a cell instance"),
+    "cell missing from the SPICE file": ("routed.cdl", "Xout Y mid\\[0\\] VDD VSS tiny_inv",
+                                         "Xout Y mid\\[0\\] VDD VSS tiny_buf",
+                                         "tiny_buf of Xout is not in the SPICE cell file"),
+    "pins differ between cell files": ("cells.cdl", ".SUBCKT tiny_inv Y A VDD VSS", ".SUBCKT tiny_inv A Y VDD VSS",
+                                       "tiny_inv has pins A Y"),
+    "wrong node count": ("routed.cdl", "Xout Y mid\\[0\\] VDD", "Xout Y VDD", "connects 3 nodes"),
+    "nets that become one": ("routed.cdl", "Xspare n1 B[1]", "Xspare mid0 B[1]", "mid0 and mid\\[0\\]"),
+}
 
 
-def test_a_jumper_source_fails(tmp_path):
-    path = edited(tmp_path, "routed.cdl", ".ENDS tiny", "V0 B[1] n1 0\n.ENDS tiny")
-    with pytest.raises(seq_netlist.NetlistError, match="not a cell instance"):
-        convert(routed=path)
+@pytest.mark.parametrize("case", EDITS)
+def test_an_edited_case_fails(tmp_path, case):
+    name, old, new, message = EDITS[case]
+    path = edited(tmp_path, name, old, new)
+    argument = "masters" if name == "cells.cdl" else "routed"
+    with pytest.raises(seq_netlist.NetlistError, match=message):
+        convert(**{argument: path})
 
 
-def test_a_cell_missing_from_the_spice_file_fails(tmp_path):
-    path = edited(tmp_path, "routed.cdl", "Xout Y mid\\[0\\] VDD VSS tiny_inv", "Xout Y mid\\[0\\] VDD VSS tiny_buf")
-    with pytest.raises(seq_netlist.NetlistError, match="tiny_buf of Xout is not in the SPICE cell file"):
-        convert(routed=path)
-
-
-def test_pins_that_differ_between_cell_files_fail(tmp_path):
-    path = edited(tmp_path, "cells.cdl", ".SUBCKT tiny_inv Y A VDD VSS", ".SUBCKT tiny_inv A Y VDD VSS")
-    with pytest.raises(seq_netlist.NetlistError, match="tiny_inv has pins A Y"):
-        convert(masters=path)
-
-
-def test_a_wrong_node_count_fails(tmp_path):
-    path = edited(tmp_path, "routed.cdl", "Xout Y mid\\[0\\] VDD", "Xout Y VDD")
-    with pytest.raises(seq_netlist.NetlistError, match="connects 3 nodes"):
-        convert(routed=path)
-
-
-def test_nets_that_become_one_fail(tmp_path):
-    path = edited(tmp_path, "routed.cdl", "Xspare n1 B[1]", "Xspare mid0 B[1]")
-    with pytest.raises(seq_netlist.NetlistError, match="mid0 and mid\\[0\\]"):
-        convert(routed=path)
+def main_argv(routed, output):
+    return [str(routed), "--cells", str(CASES / "cells.spice"), "--masters", str(CASES / "cells.cdl"),
+            "--top", "tiny", "--ports", " ".join(PORTS), "-o", str(output)]
 
 
 def test_main_writes_the_netlist_and_reports(tmp_path, capsys):
     output = tmp_path / "tiny.sp"
-    argv = [str(CASES / "routed.cdl"), "--cells", str(CASES / "cells.spice"), "--masters", str(CASES / "cells.cdl"),
-            "--top", "tiny", "--ports", " ".join(PORTS), "-o", str(output)]
-    assert seq_netlist.main(argv) == 0
+    assert seq_netlist.main(main_argv(CASES / "routed.cdl", output)) == 0
     assert output.read_text().splitlines()[1] == ".subckt tiny A B0 B1 Y VDD VSS"
     assert "3 cells and 8 MOSFETs" in capsys.readouterr().out
 
 
 def test_main_writes_nothing_on_failure(tmp_path, capsys):
     output = tmp_path / "tiny.sp"
-    argv = [str(tmp_path / "none.cdl"), "--cells", str(CASES / "cells.spice"), "--masters", str(CASES / "cells.cdl"),
-            "--top", "tiny", "--ports", " ".join(PORTS), "-o", str(output)]
-    assert seq_netlist.main(argv) == 1
+    assert seq_netlist.main(main_argv(tmp_path / "none.cdl", output)) == 1
     assert not output.exists()
     assert "cannot read" in capsys.readouterr().err
