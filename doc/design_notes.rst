@@ -305,8 +305,8 @@ A 20 ns cap stopped all six PD pulse runs at the CLK rise 78.625 us into the rec
 Each of these stops asks for a step near 1e-20 s exactly at a CLK edge, which is the spacing of double-precision times near 100 us, so they appear to come from ngspice's breakpoint arithmetic rather than from the circuit.
 
 **The sign-off still exceeds its time budget.**
-The clean-clone ``.ci/run`` of commit d99f40d took 2112 s and 229.7 CPU-minutes on 8 cores, against 3782 s and 416 CPU-minutes before, and the aim of 30 minutes and 200 CPU-minutes.
-The PD pulse bench took 57.8 of them, 5.9 s of CPU a simulated microsecond with only the bias, the clock generator and the routed sequencer, whose 354 MOSFETs cost about as much as all the analog blocks.
+The clean-clone ``.ci/run`` of commit d99f40d took 2112 s and 229.7 CPU-minutes on 8 cores while hand runs shared the machine, and that of commit 3573f0d, which changes only a test file, took 1931 s and 210.2 CPU-minutes alone, against 3782 s and 416 CPU-minutes before, and the aim of 30 minutes and 200 CPU-minutes.
+The PD pulse bench took 57.8 of them in the first run (51.5 in the second), 5.9 s of CPU a simulated microsecond with only the bias, the clock generator and the routed sequencer, whose 354 MOSFETs cost about as much as all the analog blocks.
 The offset samples took 64 s each for 12.35 us, because the release and the first reset cost more than a later period, so reading the first conversion saved less than its length suggests.
 Without KLU the transfer, trim, wake-up and core decks took 4 to 17 % more CPU than with it in attempt 1.
 The three attempts are in the README's CI time section.

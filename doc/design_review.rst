@@ -185,7 +185,7 @@ Figures of R1 to R21 and P1 to P4 come from the runs that each entry names.
      - high
      - CI took 50 to 63 minutes and 345 to 416 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes. The sequencer's cells held half the CPU of every whole-circuit run.
      - The offset and trim benches run the signal path with the sequencer left out and HOLD held low. The offset bench releases PD before the first CLK rise and reads the first conversion, and the trim bench reads its reference in the second. The PD pulse bench runs each width on its own and stops 1 us after its PH2 pulse. Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns, and KLU is kept where the operating point converges at every corner. The sequencer's flow maps for area and leaves its ports unbuffered (43 cells).
-     - the clean-clone ``.ci/run`` of commit d99f40d: 2112 s of wall time and 229.7 CPU-minutes on 8 cores, against 3782 s and 416 before. Still over the aim of 30 minutes and 200 CPU-minutes after three recorded attempts, so it stays in signoff/pending, and the README gives the table of each bench's CPU-minutes and the attempts
+     - the clean-clone ``.ci/run`` of commit d99f40d: 2112 s of wall time and 229.7 CPU-minutes on 8 cores, and of commit 3573f0d, which changes only a test file: 1931 s and 210.2 CPU-minutes, against 3782 s and 416 before. Still over the aim of 30 minutes and 200 CPU-minutes after three recorded attempts, so it stays in signoff/pending, and the README gives the table of each bench's CPU-minutes and the attempts
    * - P1
      - high
      - PH1 settling was judged on CTR, but a residual there reaches OUT multiplied by Csum/CF (about 8.2) and depends on the sample before, so a larger PH1 capacitor could break the nonlinearity row.

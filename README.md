@@ -182,38 +182,40 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## CI time
 
-The clean-clone `.ci/run` of commit d99f40d ran on 8 cores with an empty HOME and took 2112 s of wall time (35 minutes) and 229.7 CPU-minutes of user time in all its processes, with 1.5 minutes of system time besides.
+The clean-clone `.ci/run` of commit 3573f0d, the last one, ran on 8 cores with an empty HOME and took 1931 s of wall time (32 minutes) and 210.2 CPU-minutes of user time in all its processes, with 1.5 minutes of system time besides.
 That is still over the aim of 30 minutes and 200 CPU-minutes, and is listed as such in signoff/pending.
-Both configurations ended SIGNOFF PASS.
-signoff/seacap.toml took 1898 s and 212.4 CPU-minutes, signoff/seacap_ca.toml 384 s and 13.8 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
-A 2-core machine would need about 2 hours, at the edge of the 120-minute CI limit.
+Both configurations ended SIGNOFF PASS with every figure equal to the run of d99f40d, since 3573f0d changes only a test file.
+signoff/seacap.toml took 1708 s and 192.9 CPU-minutes, signoff/seacap_ca.toml 406 s and 13.7 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
+The clean-clone run of d99f40d took 2112 s and 229.7 CPU-minutes, while hand runs shared the machine.
+A 2-core machine would need about 1 hour 50 minutes, close to the 120-minute CI limit.
 The clean-clone run of commit 788b2ab, before this work, took 3782 s and 416 CPU-minutes.
 
-`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`).
+`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 3573f0d.
 Runs of a swept row (the power-down temperatures, the PD pulse widths) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
 Each figure can be up to 1 s short a run, because the watcher reads /proc once a second.
 
 | Configuration | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|---|
-| seacap | pdpulse | 19.7 (2 runs) | 18.9 (2 runs) | 19.1 (2 runs) | 57.8 |
-| seacap | transfer | 13.7 | 17.3 | 13.5 | 44.5 |
-| seacap | offset | 32.0 (30 runs) | | | 32.0 |
-| seacap | wakeup | 9.2 | 10.4 | 8.9 | 28.6 |
-| seacap | trim | 8.8 | 10.1 | 8.4 | 27.3 |
-| seacap | model | 2.6 (7 runs) | 2.5 (6 runs) | 2.1 (6 runs) | 7.2 |
-| seacap | powerdown | 1.9 (2 runs) | 2.2 (2 runs) | 1.6 (2 runs) | 5.7 |
-| seacap | supply | 5.4 | | | 5.4 |
-| seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.1 (3 runs) | 0.3 |
+| seacap | pdpulse | 17.9 (2 runs) | 17.0 (2 runs) | 16.6 (2 runs) | 51.5 |
+| seacap | transfer | 12.8 | 16.1 | 12.5 | 41.5 |
+| seacap | offset | 29.4 (30 runs) | | | 29.4 |
+| seacap | wakeup | 8.4 | 9.4 | 7.9 | 25.7 |
+| seacap | trim | 7.1 | 8.8 | 7.8 | 23.7 |
+| seacap | model | 2.3 (7 runs) | 2.5 (7 runs) | 2.2 (7 runs) | 7.0 |
+| seacap | powerdown | 2.2 (2 runs) | 2.1 (2 runs) | 1.6 (2 runs) | 5.9 |
+| seacap | supply | 4.4 | | | 4.4 |
+| seacap | noise | 0.1 (3 runs) | 0.1 (4 runs) | 0.1 (3 runs) | 0.2 |
 | seacap | stability | 0.1 | 0.1 | 0.1 | 0.2 |
-| seacap | startup | 0.1 | 0.1 | 0.1 | 0.2 |
-| seacap | all benches | 93.5 | 61.7 | 53.9 | 209.1 |
-| seacap_ca | core | 4.3 | 4.8 | 4.1 | 13.2 |
-| all | | 97.8 | 66.4 | 58.0 | 222.3 |
+| seacap | startup | 0.0 | 0.1 | 0.0 | 0.1 |
+| seacap | all benches | 84.7 | 56.1 | 48.8 | 189.5 |
+| seacap_ca | core | 4.3 | 4.6 | 4.2 | 13.1 |
+| other ngspice | | | | | 0.5 |
+| all | | 89.0 | 60.7 | 53.0 | 203.2 |
 
-The table that `.ci/run` printed also held 3.6 CPU-minutes of "other ngspice", which were hand runs on the same machine outside the CI run, and is left out here.
-The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the planted faults (28 s and 5 s), the build and the tests.
+The "other ngspice" row holds the planted faults' reruns, whose folders (build/signoff/seacap/faults/) lie outside the spec folders that the table sorts.
+The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the build and the tests.
 
-A whole-circuit run costs 8.2 to 8.4 s of CPU a simulated microsecond (transfer, wake-up), the PD pulse bench 5.9 s with only the bias, the clock generator and the sequencer, and the signal path without the sequencer 3.5 to 5.2 s (trim, offset).
+In the run of d99f40d a whole-circuit run cost 8.2 to 8.4 s of CPU a simulated microsecond (transfer, wake-up), the PD pulse bench 5.9 s with only the bias, the clock generator and the sequencer, and the signal path without the sequencer 3.5 to 5.2 s (trim, offset), each about a tenth less in the run of 3573f0d.
 The routed sequencer's 354 MOSFETs cost about as much as all the analog blocks together.
 Three recorded attempts have not met the aim (doc/design_notes.rst, Sign-off run time):
 
@@ -222,6 +224,7 @@ Three recorded attempts have not met the aim (doc/design_notes.rst, Sign-off run
 | 1, `.ci/run` in the working tree | offset and trim without the sequencer, the offset read in the second conversion, KLU and a 10 ns cap in every deck; the PD pulse runs took an old deck and were stopped by hand, and ss_cold stopped at 48.5 us | 196, without a complete PD pulse bench | 2100 s |
 | 2, bench trials | a 20 ns cap stopped all six PD pulse runs at 78.625 us, and `.option delmin` did not carry them past; KLU left the transfer, trim, wake-up and core decks, whose operating point failed with it at ss_cold | | |
 | 3, the clean-clone run of d99f40d | the offset read in the first conversion after an early release, the PD pulse bench one width a run with KLU and a 10 ns cap, stopping before the CLK rise where ff_hot had stopped | 229.7 | 2112 s |
+| the same, clean-clone run of 3573f0d | a test file only; no other run shared the machine | 210.2 | 1931 s |
 
 The step cap is the lever that is left: a 20 ns cap ran an offset sample about 20 % faster, but ngspice stops at CLK edges with longer caps, each time asking for a step near 1e-20 s.
 `make bench-times` still gives the wall minutes of each run from the modification times of its files (seacap/benchtime.py).
