@@ -28,6 +28,17 @@ def noise_figures(setting, capacitance=None):
     return terms, spectra
 
 
+PHASE_TITLES = {"ph1_reset": "PH1 reset", "ph2": "PH2", "sh": "S/H hold"}
+
+
+def report_contributors(setting, terms, spectra, count=5):
+    """The largest devices of each phase on stderr, as shares of its folded term."""
+    labels = blocks.device_labels(spectra.names, setting.netlist.read_text())
+    for phase, ranked in model.contributors(spectra, labels, count).items():
+        shares = ", ".join(f"{label} {share * 100:.1f} %" for label, share in ranked) or "none"
+        say(f"noise: {PHASE_TITLES[phase]} {terms[phase] * 1e6:.0f} uV, largest {shares}")
+
+
 def cpu_seconds():
     """CPU time of this process and of every ngspice run it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -37,7 +48,8 @@ def cpu_seconds():
 
 def noise_bench():
     setting = blocks.from_signoff()
-    terms, _ = noise_figures(setting)
+    terms, spectra = noise_figures(setting)
+    report_contributors(setting, terms, spectra)
     density = terms["density"]
     say(f"noise: {np.sqrt(density) * 1e6:.2f} uV/rtHz at 100 Hz, {model.equivalent_rms(density) * 1e6:.0f} uV rms of white samples")
     show("density_dbv", model.density_dbv(density))
@@ -90,8 +102,75 @@ def transfer_record(corner):
     print(f"  wrote {table}", flush=True)
 
 
+# points a period of the record's time grid, with the two sampling instants half a period apart
+RECORD_GRID = 16
+SECOND_INSTANT = RECORD_GRID // 2
+
+
+def record_processes(spectra):
+    """The record's noise processes: each summed spectrum, and the instants that see it with their signs.
+
+    An instant is a point of the time grid: 0 is t1 (S1 opens), SECOND_INSTANT is t2 (the S/H samples)
+    and RECORD_GRID is t3 (OUT is read, at the next t1). Each device's noise that two consecutive
+    instants both see, up to the smaller of their spectra, is one process seen at both, and a charge
+    that integrates on a floating node is the difference of its node's process between the instants.
+    Devices are independent, so their processes of one kind add up.
+    """
+    s = spectra
+    amplifier = np.minimum(s.reset, s.transfer)
+    sample_hold = np.minimum(s.transfer - amplifier, s.hold)
+    first, second, third = 0, SECOND_INSTANT, RECORD_GRID
+    return [
+        (amplifier.sum(axis=0), ((first, -1), (second, 1))),
+        (sample_hold.sum(axis=0), ((second, -1), (third, 1))),
+        (s.total("transfer_charge"), ((first, -1), (second, 1))),
+        (s.total("hold_charge"), ((second, -1), (third, 1))),
+        ((s.reset - amplifier).sum(axis=0), ((first, 1),)),
+        ((s.transfer - amplifier - sample_hold).sum(axis=0), ((second, 1),)),
+        ((s.hold - sample_hold).sum(axis=0), ((third, 1),)),
+    ]
+
+
+def grid_density(frequency, density, rate, bins, coarse=257):
+    """One-sided density at the bins of a stationary process sampled at rate.
+
+    Sampling folds the spectrum above rate / 2 onto the grid, at |f + m rate| for every m. The aliases
+    beyond m = 0 are smooth in f, so they are summed on a coarse grid and interpolated.
+    """
+    top = frequency[-1]
+    count = int(np.ceil(top / rate)) + 1
+    m = np.arange(1, count)[:, None]
+    fine = np.linspace(0, rate / 2, coarse)
+    folded = (model.spectrum_at(frequency, density, (m * rate + fine).ravel()).reshape(m.size, coarse).sum(axis=0)
+              + model.spectrum_at(frequency, density, (m * rate - fine).ravel()).reshape(m.size, coarse).sum(axis=0))
+    return model.spectrum_at(frequency, density, bins) + np.interp(bins, fine, folded)
+
+
+def synthesise(frequency, density, count, rate, generator):
+    """A stationary Gaussian record of count points at rate with the given one-sided density."""
+    bins = np.fft.rfftfreq(count, 1 / rate)
+    shape = np.sqrt(grid_density(frequency, density, rate, bins) * rate / 2)
+    shape[0] = 0.0
+    return np.fft.irfft(np.fft.rfft(generator.standard_normal(count)) * shape, count)
+
+
+def sampled_record(spectra, periods, seed=1):
+    """Output noise of each period, drawn on the time grid from the raw spectra and sampled at t1, t2, t3."""
+    generator = np.random.default_rng(seed)
+    rate = model.SAMPLE_RATE_HZ * RECORD_GRID
+    output = np.zeros(periods)
+    for density, instants in record_processes(spectra):
+        if not np.any(density > 0):
+            continue
+        grid = synthesise(spectra.frequency, density, periods * RECORD_GRID, rate, generator).reshape(periods, RECORD_GRID)
+        for instant, sign in instants:
+            # t3 is the first point of the next period
+            output += sign * (np.roll(grid[:, 0], -1) if instant == RECORD_GRID else grid[:, instant])
+    return output
+
+
 def spectrum_record(corner, seconds=2.0, signal_hz=None, seed=1):
-    """A long output record of a full-scale sine through the model with its noise, and its spectrum."""
+    """A long output record of a full-scale sine through the model with noise drawn from the .noise spectra."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -103,14 +182,8 @@ def spectrum_record(corner, seconds=2.0, signal_hz=None, seed=1):
     count = int(2 ** np.round(np.log2(seconds * fs)))
     signal_hz = signal_hz or 503 * fs / count
 
-    # sampled noise with the folded density
-    grid = np.geomspace(fs / count, fs / 2, 120)
-    folded = np.array([model.sampled_density(spectra.frequency, spectra.reset, spectra.transfer, at)
-                       + model.sampled_once(spectra.frequency, spectra.hold, at) for at in grid])
-    bins = np.fft.rfftfreq(count, 1 / fs)
-    shape = np.sqrt(np.interp(bins, grid, folded) * fs / 2)
-    white = np.random.default_rng(seed).standard_normal(count)
-    noise = np.fft.irfft(np.fft.rfft(white) * shape, count)
+    # noise sampled in the time domain from the raw spectra
+    noise = sampled_record(spectra, count, seed)
 
     # full-scale sine through the model's transfer
     time = np.arange(count) / fs
@@ -128,7 +201,14 @@ def spectrum_record(corner, seconds=2.0, signal_hz=None, seed=1):
     measured = float(np.mean(floor[(bins > 50) & (bins < 200)]))
     sine_rms = model.FULL_SCALE_FF * model.sensitivity(parameters) / np.sqrt(2)
 
+    # the model's folded density over the band of the plot
+    grid = np.geomspace(1.0, fs / 2, 120)
+    parts = model.phase_parts(spectra)
+    folded = np.array([sum(model.fold(spectra.frequency, once.sum(axis=0), shared.sum(axis=0), at) for once, shared in parts.values())
+                       for at in grid])
+
     print(f"model spectrum at {corner}: {count} samples at {fs / 1e3:g} kHz, {signal_hz:.2f} Hz full-scale sine, schematic blocks", flush=True)
+    print(f"  noise drawn from the raw .noise spectra of {len(spectra.names)} devices on a grid of {RECORD_GRID} points a period, sampled at t1, t2 and t3")
     print(f"  model density at 100 Hz {model.density_dbv(terms['density']):.2f} dBV/rtHz, record 50 to 200 Hz with the sine fitted out {model.density_dbv(measured):.2f} dBV/rtHz")
     print(f"  terms: PH1 reset {terms['ph1_reset'] * 1e6:.0f} uV, PH2 {terms['ph2'] * 1e6:.0f} uV, S/H hold {terms['sh'] * 1e6:.0f} uV")
     print(f"  dynamic range {model.dynamic_range_db(model.sensitivity(parameters), terms['density']):.2f} dB, full-scale sine {sine_rms * 1e3:.1f} mV rms")
@@ -139,7 +219,7 @@ def spectrum_record(corner, seconds=2.0, signal_hz=None, seed=1):
     axes.semilogx(bins[shown], 10 * np.log10(density[shown]), lw=0.6, color="0.55", label="output record, full-scale sine and noise")
     axes.semilogx(grid, 10 * np.log10(folded), lw=1.6, color="C0", label="model, sampled and folded by CDS")
     raw = spectra.frequency <= fs / 2
-    axes.semilogx(spectra.frequency[raw], 10 * np.log10(spectra.transfer[raw]), lw=1.0, ls="--", color="C1", label="PH2 .noise before CDS and sampling")
+    axes.semilogx(spectra.frequency[raw], 10 * np.log10(spectra.total("transfer")[raw]), lw=1.0, ls="--", color="C1", label="PH2 .noise before CDS and sampling")
     axes.axhline(-106, color="C3", lw=0.8, ls=":", label="specification, -106 dBV/rtHz")
     axes.set_xlim(1, fs / 2)
     axes.set_ylim(-140, -60)
