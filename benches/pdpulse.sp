@@ -1,16 +1,19 @@
-Seacap power-down pulses: sequencer reset and READY after PD pulses of one width, in PH1 and PH2
+Seacap power-down pulses: sequencer reset and READY's return after PD pulses of 20 and 50 ns, in PH1 and PH2
 .include ../circuits/seacap_bias.sp
 .include ../circuits/seacap_clkgen.sp
-.param period=7.8125u tclk=0.5u tpd=1u
+.param period=7.8125u tpd=1u tclk=2.001u
+.param narrow=20n wide=50n
 
-* pulse width in ns, one run for each width
-.param pulse_ns=20
+* clock start
+* Start CLK 1.001 us after the release, off the round times, because ngspice stopped at ff_hot with
+* 'timestep too small' at a CLK rise with tclk = 2 us (17.625 us) and with tclk = 0.5 us (102.06 us,
+* or 117.69 us with every pulse 0.5 us later). This start ran through at ff_hot.
 
-* pulse starts, 1 us into PH1 and PH2, the second 6 clock rises after the first
-* READY is due at the 6th rise after the first pulse, so it has 1 us to show before the second.
-* The run stops 1 us after the second pulse, before the next clock rise, so that pulse is judged
-* for READY falling and HOLD rising and not for READY's return.
-.param tpulse1={tclk+6*period+1u} tpulse2={tclk+12.5*period+1u}
+* pulse starts, each 1 us into the PH1 or PH2 of the period in which READY came back
+* CLK rises at tclk+k*period, and READY is due at k = 5, the 6th rise after the release, and at the
+* 6th rise after each pulse, the last time at k = 29 (228.5635 us).
+.param tpulse1={tclk+5*period+1u} tpulse2={tclk+11.5*period+1u}
+.param tpulse3={tclk+17*period+1u} tpulse4={tclk+23.5*period+1u}
 
 * node capacitance floor
 * Give every node 0.01 fF to ground, because at ss_cold ngspice otherwise stops at the sequencer's
@@ -24,11 +27,13 @@ VDD vdd 0 {vdd}
 VCLK clksource 0 PULSE(0 {vdd} {tclk} 2n 2n {period/2-2n} {period})
 RCLK clksource clk 1k
 
-* power-down through 1 kohm: release, then one pulse in PH1 and one in PH2
+* power-down through 1 kohm: release, then 20 ns in PH1 and PH2, then 50 ns in PH1 and PH2
 * Each width is taken at half swing.
 VPD pdsource 0 PWL(0 {vdd} {tpd} {vdd} {tpd+2n} 0
-+ {tpulse1} 0 {tpulse1+2n} {vdd} {tpulse1+pulse_ns*1n} {vdd} {tpulse1+pulse_ns*1n+2n} 0
-+ {tpulse2} 0 {tpulse2+2n} {vdd} {tpulse2+pulse_ns*1n} {vdd} {tpulse2+pulse_ns*1n+2n} 0)
++ {tpulse1} 0 {tpulse1+2n} {vdd} {tpulse1+narrow} {vdd} {tpulse1+narrow+2n} 0
++ {tpulse2} 0 {tpulse2+2n} {vdd} {tpulse2+narrow} {vdd} {tpulse2+narrow+2n} 0
++ {tpulse3} 0 {tpulse3+2n} {vdd} {tpulse3+wide} {vdd} {tpulse3+wide+2n} 0
++ {tpulse4} 0 {tpulse4+2n} {vdd} {tpulse4+wide} {vdd} {tpulse4+wide+2n} 0)
 RPD pdsource pd 1k
 
 * ready count of 6
@@ -62,7 +67,8 @@ Cready ready 0 50f
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(hold)
-tran 10n 100.2u 0 10n
+* stop 0.5 us after READY is due after the last pulse
+tran 10n 229.0635u 0 10n
 wrdata pdpulse.txt v(clk) v(pd) v(ready) v(hold)
 .endc
 .end

@@ -12,6 +12,7 @@ import sys
 import time
 
 FIELDS = ["pid", "start_ticks", "folder", "cpu_seconds"]
+HOST_PREFIX = "# host: "
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLE = re.compile(r"^(?P<corner>.+?)_sample_\d+$")
 TICK = os.sysconf("SC_CLK_TCK")
@@ -69,10 +70,24 @@ def scan(name, seen, proc="/proc"):
         seen[key][1] = max(seen[key][1], ticks)
 
 
-def save(path, seen):
+def host(cpuinfo="/proc/cpuinfo", cores=None):
+    """The processor's model name and the core count, as 'AMD EPYC, 8 cores'."""
+    try:
+        with open(cpuinfo) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise CpuUseError(f"cannot read {cpuinfo}: {error.strerror}") from None
+    names = [line.partition(":")[2].strip() for line in lines if line.partition(":")[0].strip() == "model name"]
+    if not names or not names[0]:
+        raise CpuUseError(f"{cpuinfo} names no processor (no 'model name' line)")
+    return f"{names[0]}, {cores or len(os.sched_getaffinity(0))} cores"
+
+
+def save(path, seen, machine):
     # write a side file and rename it, so a reader never sees half a file
     part = f"{path}.part"
     with open(part, "w", newline="") as stream:
+        stream.write(f"{HOST_PREFIX}{machine}\n")
         writer = csv.writer(stream)
         writer.writerow(FIELDS)
         for (pid, start), (folder, ticks) in sorted(seen.items()):
@@ -86,16 +101,17 @@ def watch(path, interval, name):
         raise Stopped
 
     seen = {}
+    machine = host()
     signal.signal(signal.SIGTERM, stop)
     signal.signal(signal.SIGINT, stop)
-    print(f"cpuuse: watching {name} processes every {interval} s", flush=True)
+    print(f"cpuuse: watching {name} processes every {interval} s on {machine}", flush=True)
     try:
-        save(path, seen)
+        save(path, seen, machine)
         saved = time.monotonic()
         while True:
             scan(name, seen)
             if time.monotonic() - saved >= SAVE_SECONDS:
-                save(path, seen)
+                save(path, seen, machine)
                 saved = time.monotonic()
             time.sleep(interval)
     except Stopped:
@@ -105,18 +121,31 @@ def watch(path, interval, name):
     signal.signal(signal.SIGTERM, signal.SIG_IGN)
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     scan(name, seen)
-    save(path, seen)
+    save(path, seen, machine)
 
 
 def read_runs(paths):
-    """(folder, seconds) of every process in the watcher files."""
+    """(folder, seconds) of every process in the watcher files, and the host that they name.
+
+    Files written before the watcher named its host have no host line, and give None. Files of
+    different hosts cannot share one table.
+    """
     runs = []
+    hosts = set()
     for path in paths:
         try:
             with open(path, newline="") as stream:
-                rows = list(csv.reader(stream))
+                text = stream.read()
         except OSError as error:
             raise CpuUseError(f"cannot read {path}: {error.strerror}") from None
+        machine = None
+        if text.startswith(HOST_PREFIX):
+            first, _, text = text.partition("\n")
+            machine = first[len(HOST_PREFIX):].strip()
+            if not machine:
+                raise CpuUseError(f"{path} has an empty host line")
+        hosts.add(machine)
+        rows = list(csv.reader(text.splitlines()))
         if not rows or rows[0] != FIELDS:
             raise CpuUseError(f"{path} does not begin with the header {','.join(FIELDS)}")
         if len(rows) == 1:
@@ -131,7 +160,10 @@ def read_runs(paths):
             except ValueError:
                 raise CpuUseError(f"{path} line {number} is garbled: {','.join(row)!r}") from None
             runs.append((folder, seconds))
-    return runs
+    if len(hosts) > 1:
+        named = sorted(machine or "a host not named" for machine in hosts)
+        raise CpuUseError(f"the files come from different hosts: {'; '.join(named)}")
+    return runs, hosts.pop() if hosts else None
 
 
 def place(folder, root):
@@ -155,8 +187,8 @@ def corner_of(name):
     return name
 
 
-def table(runs, root):
-    """A Markdown table of CPU-minutes by configuration, bench and corner."""
+def table(runs, root, machine=None):
+    """A heading that names the host, then a Markdown table of CPU-minutes by configuration, bench and corner."""
     root = pathlib.Path(root).resolve()
     cells = collections.defaultdict(lambda: [0.0, 0])
     other = 0.0
@@ -182,7 +214,8 @@ def table(runs, root):
         return f"{seconds / 60:.1f}"
 
     # add a row per bench and a total per configuration
-    lines = [line("Configuration", "Bench", *corners, "all corners"), "|---" * (len(corners) + 3) + "|"]
+    heading = f"CPU-minutes of ngspice on {machine or 'a host that the watcher files do not name'}"
+    lines = [heading, "", line("Configuration", "Bench", *corners, "all corners"), "|---" * (len(corners) + 3) + "|"]
     for config in sorted({c for c, _, _ in cells}):
         for bench in sorted({b for c, b, _ in cells if c == config}):
             texts = []
@@ -216,9 +249,9 @@ def main(argv=None):
         if options.command == "watch":
             watch(options.out, options.interval, options.name)
         else:
-            runs = read_runs(options.files)
+            runs, machine = read_runs(options.files)
             print(f"cpuuse: {len(runs)} processes in {len(options.files)} files", file=sys.stderr, flush=True)
-            print(table(runs, options.root))
+            print(table(runs, options.root, machine))
     except (CpuUseError, OSError) as error:
         print(f"cpuuse: failed: {error}", file=sys.stderr)
         return 1

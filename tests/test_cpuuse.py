@@ -16,7 +16,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cpuuse"
 SIGNOFF = "/ci/build/signoff"
 
-TABLE = """\
+UNNAMED = "CPU-minutes of ngspice on a host that the watcher files do not name\n\n"
+
+TABLE = UNNAMED + """\
 | Configuration | Bench | tt | ss_cold | ff_hot | fs_hot | sf_cold | all corners |
 |---|---|---|---|---|---|---|---|
 | seacap | noise | 6.0 (2 runs) |  |  |  |  | 6.0 |
@@ -100,7 +102,8 @@ def test_watch_records_the_cpu_of_a_busy_child(tmp_path):
     watcher = subprocess.Popen(
         [sys.executable, "-m", "seacap.cpuuse", "watch", "--out", str(out), "--interval", "0.2", "--name", "yes"],
         cwd=ROOT, stdout=subprocess.PIPE, text=True)
-    assert "watching" in watcher.stdout.readline()
+    first = watcher.stdout.readline()
+    assert "watching" in first
 
     # run the child for about 1 s of its own CPU
     child = subprocess.Popen(["yes"], cwd=work, stdout=subprocess.DEVNULL)
@@ -121,7 +124,10 @@ def test_watch_records_the_cpu_of_a_busy_child(tmp_path):
     print(output, end="", flush=True)
     assert watcher.returncode == 0
 
+    machine = cpuuse.host()
+    assert first.rstrip().endswith(f"on {machine}")
     with open(out, newline="") as stream:
+        assert stream.readline() == f"# host: {machine}\n"
         rows = [row for row in csv.DictReader(stream) if int(row["pid"]) == child.pid]
     assert len(rows) == 1
     assert os.path.realpath(rows[0]["folder"]) == os.path.realpath(work)
@@ -130,8 +136,9 @@ def test_watch_records_the_cpu_of_a_busy_child(tmp_path):
 
 def test_table_of_two_signoffs():
     print("cpuuse: table of the seacap and seacap_ca cases", flush=True)
-    runs = cpuuse.read_runs([CASES / "runs.csv", CASES / "runs_ca.csv"])
-    assert cpuuse.table(runs, SIGNOFF) == TABLE
+    runs, machine = cpuuse.read_runs([CASES / "runs.csv", CASES / "runs_ca.csv"])
+    assert machine is None
+    assert cpuuse.table(runs, SIGNOFF, machine) == TABLE
 
 
 def test_table_does_not_depend_on_the_row_order(tmp_path):
@@ -139,8 +146,8 @@ def test_table_does_not_depend_on_the_row_order(tmp_path):
     for name in ["runs.csv", "runs_ca.csv"]:
         header, *rows = (CASES / name).read_text().splitlines()
         (tmp_path / name).write_text("\n".join([header] + rows[::-1]) + "\n")
-    runs = cpuuse.read_runs([tmp_path / "runs_ca.csv", tmp_path / "runs.csv"])
-    assert cpuuse.table(runs, SIGNOFF) == TABLE
+    runs, machine = cpuuse.read_runs([tmp_path / "runs_ca.csv", tmp_path / "runs.csv"])
+    assert cpuuse.table(runs, SIGNOFF, machine) == TABLE
 
 
 def test_table_command_prints_the_table():
@@ -150,6 +157,81 @@ def test_table_command_prints_the_table():
          "--root", SIGNOFF], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == TABLE
+
+
+CPUINFO = """\
+processor\t: 0
+vendor_id\t: AuthenticAMD
+model name\t: AMD EPYC
+flags\t\t: fpu vme de
+
+processor\t: 1
+model name\t: AMD EPYC 2
+"""
+
+
+def test_host_names_the_first_processor_and_the_cores(tmp_path):
+    print("cpuuse: host from a cpuinfo file", flush=True)
+    cpuinfo = tmp_path / "cpuinfo"
+    cpuinfo.write_text(CPUINFO)
+    assert cpuuse.host(cpuinfo, cores=8) == "AMD EPYC, 8 cores"
+    assert cpuuse.host(cpuinfo).startswith("AMD EPYC, ")
+
+
+@pytest.mark.parametrize("text", [None, "", "processor\t: 0\nvendor_id\t: AuthenticAMD\n", "model name\t:\n"])
+def test_host_fails_without_a_processor_name(tmp_path, text):
+    print(f"cpuuse: host from cpuinfo {text!r}", flush=True)
+    cpuinfo = tmp_path / "cpuinfo"
+    if text is not None:
+        cpuinfo.write_text(text)
+    with pytest.raises(cpuuse.CpuUseError):
+        cpuuse.host(cpuinfo)
+
+
+def test_table_names_the_host_in_its_heading():
+    print("cpuuse: table of a case that names its host", flush=True)
+    runs, machine = cpuuse.read_runs([CASES / "runs_host.csv"])
+    assert machine == "AMD EPYC, 8 cores"
+    lines = cpuuse.table(runs, SIGNOFF, machine).splitlines()
+    assert lines[0] == "CPU-minutes of ngspice on AMD EPYC, 8 cores"
+    assert lines[1] == ""
+    assert lines[2] == "| Configuration | Bench | ss_cold | ff_hot | all corners |"
+    assert lines[4] == "| seacap | trim | 15.0 | 20.0 | 35.0 |"
+
+
+def test_table_command_prints_the_host():
+    print("cpuuse: table command on a case that names its host", flush=True)
+    result = subprocess.run(
+        [sys.executable, "-m", "seacap.cpuuse", "table", str(CASES / "runs_host.csv"), "--root", SIGNOFF],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "CPU-minutes of ngspice on AMD EPYC, 8 cores"
+
+
+@pytest.mark.parametrize("other", ["same", "unnamed", "other cores"])
+def test_files_of_different_hosts_fail(tmp_path, other):
+    print(f"cpuuse: two files, the second of the {other} host", flush=True)
+    text = (CASES / "runs_host.csv").read_text()
+    if other == "unnamed":
+        text = text.partition("\n")[2]
+    elif other == "other cores":
+        text = text.replace("8 cores", "2 cores")
+    (tmp_path / "second.csv").write_text(text)
+    for order in ([CASES / "runs_host.csv", tmp_path / "second.csv"], [tmp_path / "second.csv", CASES / "runs_host.csv"]):
+        if other == "same":
+            runs, machine = cpuuse.read_runs(order)
+            assert machine == "AMD EPYC, 8 cores" and len(runs) == 4
+        else:
+            with pytest.raises(cpuuse.CpuUseError, match="different hosts"):
+                cpuuse.read_runs(order)
+
+
+def test_an_empty_host_line_fails(tmp_path):
+    print("cpuuse: a file with an empty host line", flush=True)
+    path = tmp_path / "cpu.csv"
+    path.write_text("# host: \n" + (CASES / "runs.csv").read_text())
+    with pytest.raises(cpuuse.CpuUseError, match="empty host line"):
+        cpuuse.read_runs([path])
 
 
 @pytest.mark.parametrize("case", ["missing", "empty", "header only", "garbled", "short row"])

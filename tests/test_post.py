@@ -374,105 +374,136 @@ def test_main_fails_on_missing_columns(tmp_path):
     assert post.main(["transfer", "--dir", str(tmp_path)]) == 1
 
 
-# PD pulses: 20 ns in PH1 and PH2, then 50 ns in PH1 and PH2
-# The record stops 1 us after the first CLK rise that follows the last pulse.
-PULSES = [(0.5e-6 + 6 * PERIOD + 1e-6, 20e-9), (0.5e-6 + 12.5 * PERIOD + 1e-6, 20e-9),
-          (0.5e-6 + 18 * PERIOD + 1e-6, 50e-9), (0.5e-6 + 24.5 * PERIOD + 1e-6, 50e-9)]
-STOP = 0.5e-6 + 25 * PERIOD + 1e-6
+# PD pulses as the bench gives them: CLK first rises 1.001 us after the release at 1 us, READY is due at
+# every 6th rise, and each pulse starts 1 us into the PH1 or PH2 of the period in which READY came back
+FIRST_RISE = 2.001e-6
+PULSES = [(FIRST_RISE + 5 * PERIOD + 1e-6, 20e-9), (FIRST_RISE + 11.5 * PERIOD + 1e-6, 20e-9),
+          (FIRST_RISE + 17 * PERIOD + 1e-6, 50e-9), (FIRST_RISE + 23.5 * PERIOD + 1e-6, 50e-9)]
+STOP = FIRST_RISE + 29 * PERIOD + 0.5e-6
+
+
+def pulse_clock(time):
+    phase = np.mod(time - FIRST_RISE, PERIOD)
+    return np.where((time >= FIRST_RISE) & (phase < PERIOD / 2), 1.2, 0.0)
 
 
 def clock_rise_after(moment, rises):
     """The moment of the given count of CLK rises after a moment."""
-    return 0.5e-6 + (np.floor((moment - 0.5e-6) / PERIOD) + rises) * PERIOD
+    return FIRST_RISE + (np.floor((moment - FIRST_RISE) / PERIOD) + rises) * PERIOD
 
 
-def pdpulse_record(ready_clocks=(6, 6, 6, 6), ready_stays=(), hold_missing=()):
-    """A sequencer that resets on each pulse: READY falls 2 ns into it and rises 5 ns after the given CLK rise
-    after its end, HOLD rises 3 ns into it and falls 5 ns after the 4th CLK rise after its end."""
+def pdpulse_record(ready_clocks=(6, 6, 6, 6), ready_stays=(), hold_missing=(), ready_drops=(), ready_delay=5e-9):
+    """A sequencer that resets on each pulse: READY falls 2 ns into it and rises ready_delay after the given CLK
+    rise after its end (0: after the end itself, None: not before the next pulse), HOLD rises 3 ns into it and
+    falls 5 ns after the 2nd CLK rise after its end. A READY that drops is low from 0.1 to 0.2 us after it came
+    back."""
     time = np.arange(0, STOP, 5e-9)
     pd = np.where(time < 1e-6, 1.2, 0.0)
     ready = np.where(time >= clock_rise_after(1e-6, 6) + 5e-9, 1.2, 0.0)
-    hold = np.where(time < clock_rise_after(1e-6, 4) + 5e-9, 1.2, 0.0)
+    hold = np.where(time < clock_rise_after(1e-6, 2) + 5e-9, 1.2, 0.0)
     for index, (start, width) in enumerate(PULSES):
         end = start + width
         pd = np.where((time >= start) & (time < end), 1.2, pd)
         if index not in ready_stays:
-            ready = np.where((time >= start + 2e-9) & (time < clock_rise_after(end, ready_clocks[index]) + 5e-9), 0.0, ready)
+            clocks = ready_clocks[index]
+            if clocks is None:
+                back = PULSES[index + 1][0] if index + 1 < len(PULSES) else STOP
+            elif clocks == 0:
+                back = end + ready_delay
+            else:
+                back = clock_rise_after(end, clocks) + ready_delay
+            ready = np.where((time >= start + 2e-9) & (time < back), 0.0, ready)
+            if index in ready_drops:
+                ready = np.where((time >= back + 0.1e-6) & (time < back + 0.2e-6), 0.0, ready)
         if index not in hold_missing:
-            hold = np.where((time >= start + 3e-9) & (time < clock_rise_after(end, 4) + 5e-9), 1.2, hold)
-    return time, {"clk": clock(time), "pd": pd, "ready": ready, "hold": hold}
+            hold = np.where((time >= start + 3e-9) & (time < clock_rise_after(end, 2) + 5e-9), 1.2, hold)
+    return time, {"clk": pulse_clock(time), "pd": pd, "ready": ready, "hold": hold}
 
 
-def test_pdpulse_correct_resets():
-    time, vectors = pdpulse_record()
-    assert post.pdpulse(time, vectors)["wrong_outcomes"] == 0
+def cut(record, stop):
+    time, vectors = record
+    keep = time < stop
+    return time[keep], {name: values[keep] for name, values in vectors.items()}
+
+
+def test_pdpulse_correct_resets(capsys):
+    print("post: four PD pulses with a correct reset after each", flush=True)
+    figures = post.pdpulse(*pdpulse_record())
+    printed = capsys.readouterr().out
+    assert figures["wrong_outcomes"] == 0
+    for phase, width in [("PH1", 20), ("PH2", 20), ("PH1", 50), ("PH2", 50)]:
+        assert f"{width:.1f} ns in {phase}" in printed
 
 
 @pytest.mark.parametrize("index", range(4))
 def test_pdpulse_ready_high_through_a_pulse(index):
+    print(f"post: READY high through pulse {index + 1}", flush=True)
     assert post.pdpulse(*pdpulse_record(ready_stays=(index,)))["wrong_outcomes"] == 1
 
 
 @pytest.mark.parametrize("index", range(4))
 def test_pdpulse_hold_not_reasserted(index):
+    print(f"post: HOLD not re-asserted after pulse {index + 1}", flush=True)
     assert post.pdpulse(*pdpulse_record(hold_missing=(index,)))["wrong_outcomes"] == 1
 
 
-@pytest.mark.parametrize("index", range(3))
-def test_pdpulse_ready_one_clock_early(index):
-    clocks = [6] * 4
-    clocks[index] = 5
-    assert post.pdpulse(*pdpulse_record(ready_clocks=clocks))["wrong_outcomes"] == 1
+@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("clocks", [0, 1, 5, 7, None])
+def test_pdpulse_ready_back_early_late_or_never(index, clocks):
+    # every pulse, the last too, is judged for READY's return
+    print(f"post: READY back after {clocks} clock rises after pulse {index + 1}", flush=True)
+    ready_clocks = [6] * 4
+    ready_clocks[index] = clocks
+    assert post.pdpulse(*pdpulse_record(ready_clocks=ready_clocks))["wrong_outcomes"] == 1
 
 
-@pytest.mark.parametrize("rises", [0, 1])
-def test_pdpulse_ready_back_early_after_the_last_pulse(rises):
-    # the record ends one CLK rise after the last pulse, which still shows an early READY
-    clocks = [6, 6, 6, rises]
-    assert post.pdpulse(*pdpulse_record(ready_clocks=clocks))["wrong_outcomes"] == 1
+@pytest.mark.parametrize("index", range(4))
+def test_pdpulse_ready_on_the_clock_fall(index):
+    # a READY half a period late still follows the 6th rise, but not within the return window
+    print(f"post: READY back at the CLK fall after pulse {index + 1}", flush=True)
+    time, vectors = pdpulse_record()
+    late = pdpulse_record(ready_delay=PERIOD / 2 + 5e-9)[1]["ready"]
+    low = (time >= PULSES[index][0]) & (time < (PULSES[index + 1][0] if index < 3 else STOP))
+    vectors["ready"] = np.where(low, late, vectors["ready"])
+    assert post.pdpulse(time, vectors)["wrong_outcomes"] == 1
 
 
-def test_pdpulse_ready_late_or_missing():
-    # a READY one clock late is still back before the next pulse, but a missing one is not
-    # A READY missing after pulse 2 stays missing after pulse 3 too, which counts again.
-    assert post.pdpulse(*pdpulse_record(ready_clocks=(7, 6, 6, 6)))["wrong_outcomes"] == 1
-    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 40, 6, 6)))["wrong_outcomes"] == 2
-    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 40, 6)))["wrong_outcomes"] == 1
-
-
-def test_pdpulse_last_pulse_needs_no_return():
-    # READY due after the end of the record is no fault
-    assert post.pdpulse(*pdpulse_record(ready_clocks=(6, 6, 6, 7)))["wrong_outcomes"] == 0
+@pytest.mark.parametrize("index", range(4))
+def test_pdpulse_ready_that_drops_after_coming_back(index):
+    print(f"post: READY drops after its return after pulse {index + 1}", flush=True)
+    assert post.pdpulse(*pdpulse_record(ready_drops=(index,)))["wrong_outcomes"] == 1
 
 
 @pytest.mark.parametrize("first, last", [(0, 3), (3, 0)])
 def test_pdpulse_unequal_pulses_in_both_orders(first, last):
     # two faults on one pulse and one on another add up wherever they sit
+    print(f"post: two faults on pulse {first + 1}, one on pulse {last + 1}", flush=True)
     clocks = [6] * 4
     clocks[last] = 0
     figures = post.pdpulse(*pdpulse_record(ready_clocks=clocks, ready_stays=(first,), hold_missing=(first,)))
     assert figures["wrong_outcomes"] == 3
 
 
-def two_pulse_record(ready_clocks=(6, 6)):
-    """The first two pulses of the record, which stops 1 us after the second, as a run of the pdpulse bench does."""
-    time, vectors = pdpulse_record(ready_clocks=(*ready_clocks, 6, 6))
-    stop = PULSES[1][0] + PULSES[1][1] + 1e-6
-    keep = time < stop
-    return time[keep], {name: values[keep] for name, values in vectors.items()}
+def test_pdpulse_with_the_clock_inverted_fails():
+    # CLK read the wrong way round moves every rise by half a period, so the PH2 pulses swap phase and the
+    # 6th rise after the second pulse comes after the third
+    print("post: PD pulse record with CLK inverted", flush=True)
+    time, vectors = pdpulse_record()
+    vectors["clk"] = 1.2 - vectors["clk"]
+    with pytest.raises(measure.MeasurementError, match="pulse 2 is not followed"):
+        post.pdpulse(time, vectors)
 
 
-def test_pdpulse_two_pulses_of_one_width():
-    # one run of the bench holds one width in PH1 and then in PH2
-    assert post.pdpulse(*two_pulse_record())["wrong_outcomes"] == 0
-    assert post.pdpulse(*two_pulse_record(ready_clocks=(5, 6)))["wrong_outcomes"] == 1
-    assert post.pdpulse(*two_pulse_record(ready_clocks=(6, 0)))["wrong_outcomes"] == 1
-    time, vectors = two_pulse_record()
-    vectors["hold"] = np.where(time > PULSES[1][0], 0.0, vectors["hold"])
-    assert post.pdpulse(time, vectors)["wrong_outcomes"] == 1
+def test_pdpulse_with_ready_and_hold_swapped_fails():
+    print("post: PD pulse record with READY and HOLD swapped", flush=True)
+    time, vectors = pdpulse_record()
+    vectors["ready"], vectors["hold"] = vectors["hold"], vectors["ready"]
+    with pytest.raises(measure.MeasurementError, match="READY is not high"):
+        post.pdpulse(time, vectors)
 
 
 def test_pdpulse_needs_ready_before_the_first_pulse():
+    print("post: READY low before the first pulse", flush=True)
     time, vectors = pdpulse_record()
     vectors["ready"] = np.where(time < PULSES[0][0] + 1e-6, 0.0, vectors["ready"])
     with pytest.raises(measure.MeasurementError):
@@ -480,6 +511,7 @@ def test_pdpulse_needs_ready_before_the_first_pulse():
 
 
 def test_pdpulse_needs_pulses_after_a_release():
+    print("post: PD inverted, then PD without pulses", flush=True)
     time, vectors = pdpulse_record()
     vectors["pd"] = 1.2 - vectors["pd"]
     with pytest.raises(measure.MeasurementError):
@@ -489,21 +521,42 @@ def test_pdpulse_needs_pulses_after_a_release():
         post.pdpulse(time, vectors)
 
 
-def test_pdpulse_record_cut_short_fails():
-    # a window before the last must hold COUNT clock rises, and the last one 0.5 us
+def test_pdpulse_needs_both_phases():
+    # the first two pulses of the old runs of one width each, without the PH2 pulse
+    print("post: PD pulse record with PH1 pulses only", flush=True)
+    with pytest.raises(measure.MeasurementError, match="PH1 and PH2, found only PH1"):
+        post.pdpulse(*cut(pdpulse_record(), PULSES[1][0] - 0.1e-6))
+
+
+@pytest.mark.parametrize("stop", [STOP - 0.3e-6, PULSES[3][0] + 1e-6])
+def test_pdpulse_record_cut_short_fails(stop):
+    # READY's return after the last pulse must be in the record, with 0.3 us after the 6th rise
+    print(f"post: PD pulse record cut at {stop * 1e6:.3f} us", flush=True)
+    with pytest.raises(measure.MeasurementError, match="pulse 4 is not followed"):
+        post.pdpulse(*cut(pdpulse_record(), stop))
+
+
+def test_pdpulse_pulse_before_the_count_ends_fails():
+    # a pulse 4 clock rises after another leaves READY's return unjudged
+    print("post: PD pulse 4 clock rises after the one before", flush=True)
     time, vectors = pdpulse_record()
-    keep = time < PULSES[3][0] + 0.3e-6
-    with pytest.raises(measure.MeasurementError, match="after the last pulse"):
-        post.pdpulse(time[keep], {name: values[keep] for name, values in vectors.items()})
+    early = PULSES[1][0] + 4 * PERIOD
+    vectors["pd"] = np.where((time >= PULSES[2][0]) & (time < PULSES[2][0] + 50e-9), 0.0, vectors["pd"])
+    vectors["pd"] = np.where((time >= early) & (time < early + 50e-9), 1.2, vectors["pd"])
+    with pytest.raises(measure.MeasurementError, match="pulse 2 is not followed"):
+        post.pdpulse(time, vectors)
+
+
+def test_pdpulse_garbled_values_fail():
+    print("post: PD pulse record with NaN in READY", flush=True)
     time, vectors = pdpulse_record()
-    vectors["pd"] = np.where(time >= PULSES[2][0], 0.0, vectors["pd"])
-    vectors["pd"] = np.where((time >= PULSES[3][0]) & (time < PULSES[3][0] + 50e-9), 1.2, vectors["pd"])
-    vectors["pd"] = np.where((time >= PULSES[1][0] + 4 * PERIOD) & (time < PULSES[1][0] + 4 * PERIOD + 50e-9), 1.2, vectors["pd"])
-    with pytest.raises(measure.MeasurementError, match="pulse 2"):
+    vectors["ready"] = np.where(time > 100e-6, np.nan, vectors["ready"])
+    with pytest.raises(measure.MeasurementError, match="not numbers"):
         post.pdpulse(time, vectors)
 
 
 def test_main_prints_pdpulse(tmp_path, capsys):
+    print("post: pdpulse command on a record with one fault", flush=True)
     time, vectors = pdpulse_record(hold_missing=(1,))
     write_record(tmp_path / "pdpulse.txt", time, vectors, post.COLUMNS["pdpulse"])
     assert post.main(["pdpulse", "--dir", str(tmp_path)]) == 0
@@ -511,6 +564,10 @@ def test_main_prints_pdpulse(tmp_path, capsys):
 
 
 def test_main_pdpulse_fails_on_a_missing_or_garbled_file(tmp_path):
+    print("post: pdpulse command on a missing, a garbled and a short file", flush=True)
     assert post.main(["pdpulse", "--dir", str(tmp_path)]) == 1
     (tmp_path / "pdpulse.txt").write_text("0 1.2 0 1.2 0 0 0 1.2\n1e-9 1.2 1e-9 garbled 1e-9 0 1e-9 1.2\n")
+    assert post.main(["pdpulse", "--dir", str(tmp_path)]) == 1
+    time, vectors = pdpulse_record()
+    write_record(tmp_path / "pdpulse.txt", time, vectors, ["clk", "pd", "ready"])
     assert post.main(["pdpulse", "--dir", str(tmp_path)]) == 1

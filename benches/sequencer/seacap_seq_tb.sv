@@ -12,6 +12,9 @@ module seacap_seq_tb;
     localparam logic [3:0] FIRST_COUNT = 4'd12;
     localparam logic [3:0] LOWERED_COUNT = 4'd6;
     localparam int LOWERED_AT = 8;
+    localparam logic [3:0] RAISED_COUNT = 4'd15;
+    localparam int RAISED_AT = 3;
+    localparam int RAISED_AFTER_READY_AT = 8;
 
     logic       clk = 1'b0;
     logic       pd = 1'b1;
@@ -41,7 +44,8 @@ module seacap_seq_tb;
     // Reference model
     // The model counts CLK rises seen with PD low since PD last rose. HOLD follows from that
     // number alone, and READY is set at the first rise at which it reaches the clamped COUNT of
-    // that moment, so a COUNT lowered while counting gives READY at the next rise.
+    // that moment and stays set until PD rises. A COUNT lowered while counting therefore gives
+    // READY at the next rise, and one raised after READY leaves READY high.
     always @(posedge pd) begin
         rises = 0;
         model_ready = 1'b0;
@@ -141,12 +145,27 @@ module seacap_seq_tb;
         repeat (number) @(posedge clk);
     endtask
 
+    // Expect READY and HOLD to keep their levels for two full counts
+    task automatic expect_ready_held(input string after);
+        repeat (2 * 16) begin
+            @(posedge clk);
+            #1;
+            if (hold !== 1'b0 || ready !== 1'b1) begin
+                failures = failures + 1;
+                $display("HOLD %b, READY %b at %0.3f ns after %s, not 0 and 1", hold, ready, $realtime, after);
+            end
+        end
+    endtask
+
     // Lower COUNT in the middle of a count, then expect READY at the next rise and HOLD low
     task automatic lower_count_while_counting();
         count = FIRST_COUNT;
         set_pd_mid_period(1'b0);
         wait_rises(LOWERED_AT);
         #(PERIOD / 4) count = LOWERED_COUNT;
+
+        // Check a little after the change, so that a READY decoded from COUNT can show
+        #(NEAR);
         if (ready !== 1'b0) begin
             failures = failures + 1;
             $display("READY is %b before the rise after COUNT was lowered, not 0", ready);
@@ -158,18 +177,56 @@ module seacap_seq_tb;
             $display("READY is %b at the rise after COUNT was lowered from %0d to %0d, not 1",
                      ready, FIRST_COUNT, LOWERED_COUNT);
         end
-        repeat (2 * 16) begin
-            @(posedge clk);
-            #1;
-            if (hold !== 1'b0 || ready !== 1'b1) begin
-                failures = failures + 1;
-                $display("HOLD %b, READY %b at %0.3f ns after COUNT was lowered, not 0 and 1", hold, ready, $realtime);
-            end
-        end
+        expect_ready_held("COUNT was lowered");
         set_pd_mid_period(1'b1);
         wait_rises(2);
         $display("COUNT lowered from %0d to %0d at rise %0d, done at %0.1f us, %0d failures so far",
                  FIRST_COUNT, LOWERED_COUNT, LOWERED_AT, $realtime / 1000.0, failures);
+    endtask
+
+    // Raise COUNT in the middle of a count, then expect READY at the raised count and not before
+    task automatic raise_count_while_counting();
+        count = LOWERED_COUNT;
+        set_pd_mid_period(1'b0);
+        wait_rises(RAISED_AT);
+        #(PERIOD / 4) count = RAISED_COUNT;
+        #(NEAR);
+        if (ready !== 1'b0) begin
+            failures = failures + 1;
+            $display("READY is %b right after COUNT was raised, not 0", ready);
+        end
+        for (int rise = RAISED_AT + 1; rise <= int'(RAISED_COUNT); rise++) begin
+            @(posedge clk);
+            #1;
+            if (ready !== (rise == int'(RAISED_COUNT))) begin
+                failures = failures + 1;
+                $display("READY is %b at rise %0d after COUNT was raised from %0d to %0d at rise %0d",
+                         ready, rise, LOWERED_COUNT, RAISED_COUNT, RAISED_AT);
+            end
+        end
+        expect_ready_held("READY at the raised count");
+        set_pd_mid_period(1'b1);
+        wait_rises(2);
+        $display("COUNT raised from %0d to %0d at rise %0d, done at %0.1f us, %0d failures so far",
+                 LOWERED_COUNT, RAISED_COUNT, RAISED_AT, $realtime / 1000.0, failures);
+    endtask
+
+    // Raise COUNT after READY, then expect READY to stay high
+    task automatic raise_count_after_ready();
+        count = LOWERED_COUNT;
+        set_pd_mid_period(1'b0);
+        wait_rises(RAISED_AFTER_READY_AT);
+        #(PERIOD / 4) count = RAISED_COUNT;
+        #(NEAR);
+        if (ready !== 1'b1) begin
+            failures = failures + 1;
+            $display("READY is %b right after COUNT was raised past the count, not 1", ready);
+        end
+        expect_ready_held("COUNT was raised past the count");
+        set_pd_mid_period(1'b1);
+        wait_rises(2);
+        $display("COUNT raised from %0d to %0d after READY at rise %0d, done at %0.1f us, %0d failures so far",
+                 LOWERED_COUNT, RAISED_COUNT, RAISED_AFTER_READY_AT, $realtime / 1000.0, failures);
     endtask
 
     // Run every COUNT
@@ -214,6 +271,8 @@ module seacap_seq_tb;
         end
 
         lower_count_while_counting();
+        raise_count_while_counting();
+        raise_count_after_ready();
 
         // Fail the run if any COUNT never reached READY
         foreach (reached_ready[programmed]) begin
