@@ -2,7 +2,6 @@
 .include ../circuits/seacap_top.sp
 .include macro_fixture.sp
 .param tpd=1u
-.option klu
 
 * ready count of 8 clocks
 VCOUNT3 count3 0 {vdd}

@@ -9,7 +9,7 @@
 .control
 set num_threads=1
 save v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10n 153.05u 0 10n
+tran 10n 160.86u 0 10n
 wrdata trim.txt v(clk) v(out) v(dcff) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end

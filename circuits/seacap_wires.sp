@@ -1,10 +1,12 @@
 * Seacap estimated wire loads
 * Estimates for the schematic only. Once a block is drawn and extracted, the nets it holds lose their entry here.
-* The charge-amplifier core is drawn, so CTR has no entry: the summing node lies inside the core, and the
-* sensor and trim array join it at the core's edge. OUTCA keeps its entry for the route from the core to the S/H.
+* The charge-amplifier core is drawn, so CTR's entry is the parent's route alone, from the core's TopMetal2
+* pin to the trim array and the sensor pads, at the assembly's budget. OUTCA keeps its entry for the route
+* from the core to the S/H.
 .subckt seacap_wires VSS CTR OUTCA OUT TOP BOT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
 
 * signal path
+CWCTR CTR VSS 30f
 CWOUTCA OUTCA VSS 40f
 CWOUT OUT VSS 30f
 CWTOP TOP VSS 30f

@@ -331,6 +331,55 @@ The decks now use a 1 TH inductor, as the stability bench does, and each noise r
 **The S/H gain could not be servoed at 0.27 V at ss_cold.**
 The S/H gain is therefore measured at VCM only, and the model takes it as flat over the output range.
 
+Noise with margin
+-----------------
+
+The figures of this section come from hand runs with every block on its schematic (``signoff sim ... --schematic`` or decks made by ``seacap.blocks.by_hand``), unless an entry names the extracted core.
+
+**Weight 1 on every alias for everything sampled once gave -104.6 dBV/rtHz at tt.**
+Folded by device, three sources turned out not to be sampled once.
+In PH2 the gate current of S1's dummy flows onto the floating summing node, whose only DC path in the deck is 1 TH, so its spectrum rises as 1/f^2 and reads 814 uV at 100 Hz if sampled once.
+The reset clears that charge every period, so only what gathers between the two sampling instants counts, which is the node's spectrum times the CDS factor (31 uV at tt).
+The S/H reset switch's leakage integrates in the same way on the S/H summing node in hold.
+The S/H OTA's own 1/f noise lies in both its sample at the end of PH2 and the read at the end of PH1, and the flip-around cancels it (184 uV shared, 788 uV if taken apart).
+The model now folds each device's spectrum on its own, gives what consecutive instants share the CDS factor and the rest weight 1, and takes the integrating charges out of the phase views (doc/model.rst).
+Its terms of the old circuit are the old printed terms times the square root of 2, with the density within 0.1 dB of the old one (-108.31, -110.23 and -106.45 dBV/rtHz at tt, ss_cold and ff_hot, extracted core).
+
+**A PH1 Miller capacitor switched in at the start of PH1 left the sample before in the next.**
+A first reset capacitor of 8.1 pF joined V1 and OUTCA through a switch closed by PH1, with its bottom plate tied to VCM in PH2 so that it would join at the right voltage.
+At ss_cold a conversion at +350 fF read 0.43 mV lower after another +350 fF than after -350 fF, and -350 fF 0.21 mV lower, against 6 and 13 uV in the old circuit (eight-conversion transient of the core, S/H, clock generator and bias).
+CTR at the end of PH1 differed by only 3 uV between the two cases.
+The larger part came from PH2, where the capacitor held V1 to VCM through 8 pF, slowed the first stage's recovery from the S/H's charge at the start of PH2, and left 40 uV on CTR at the end of PH2.
+The capacitor now joins about 1 us into PH1, after the fast loop has settled the plate step of about 30 mV on CTR, through a delayed phase made in the core (2.9 Mohm of rhigh and 0.5 pF), and its bottom plate floats in PH2, so that it keeps V1 - OUTCA of the last reset and joins again without a step.
+The same record then read 4, 21 and 8 uV between repeated levels.
+
+**A floating node stopped the stability deck's operating point.**
+The first reset capacitor had its switch on the V1 side, which left its top plate floating in PH2, and the stability deck's operating point failed at tt.
+With the switch on the OUTCA side the bottom plate floats in PH2 instead, and every static deck that holds PH2 (stability, capacitance, gain and noise) converged at every corner.
+Power-down ties the bottom plate to VDD, where V1 sits, so every transient starts from a defined node and the capacitor wakes up empty.
+
+**The slower reset let the bias block's noise through the sink mirror.**
+With the reset capacitor in, the noise estimate at ff_hot read -108.1 dBV/rtHz, and the bias block's output PMOS (xbias.xpb) gave 28 % of it, peaking near 1 MHz in PH1 only.
+The 20-fold mirror to the output sink carries the bias block's current noise to OUTCA, and the reset loop at 0.35 MHz no longer rejects it there.
+A filter of 583 kohm of rhigh and 2.65 pF on the sink's gate gave -111.0 dBV/rtHz, but it held the gate's charge from one sample to the next (up to 0.05 mV at ss_cold) and slowed the bias by its 1.5 us.
+A plain 3.2 pF on IBIAS, filtered by 1/gm of the mirror diode at about 250 kHz, gives -111.12 dBV/rtHz at ff_hot with 7 uV or less between repeated levels.
+
+**The first conversion after a release without HOLD is not settled.**
+The OTA's bias gates take several microseconds to reach their level at ss_cold, and the reset capacitor joins the first PH1 before the amplifier has settled, so the first conversion read 2.9 mV off at ss_cold when the release fell inside the first PH1.
+In the whole circuit HOLD forces PH1 for two clocks after the release, so no conversion that the product gives sees this.
+The offset bench, which leaves the sequencer out, now reads the second conversion, and the model bench's transistor transfer holds its first level for two conversions and reads the second.
+
+**The narrow input pair no longer fails the noise row.**
+The planted fault that made the charge amplifier's input pair four times narrower (1.88 um) gave -109.93 dBV/rtHz at ff_hot and -111.71 at tt with the new compensation, within the row's -106.
+It was taken out of the sign-off and replaced by another slip that moves the model's figures and that a row catches: the bias resistor drawn at half its length (bias_resistor_short), which doubles every OTA current and takes the active current at tt over 20 uA.
+
+**-112 dBV/rtHz at ff_hot was not reached.**
+The design reaches -111.12 dBV/rtHz at ff_hot, -112.74 at tt and -114.32 at ss_cold (noise bench on the schematic).
+Each of four further steps bought 0.2 to 0.3 dB at ff_hot: 5.4 pF on IBIAS (-111.43), two 6.1 pF reset units (-111.30), a 3.2 pF PH2 Miller capacitor (-111.31), while a 2.1 kohm reset resistor gave nothing (-111.03).
+None was taken, because each adds area or slows a settling that is already close to its phase at ss_cold, and the tail current of 3 uA (from 2 uA) that the PH2 term needed already costs 1 uA of the force-feedback mode's margin.
+At ff_hot the PH1 term is 570 uV, the PH2 term 367 uV and the S/H 189 uV, and the mirror load (XM3, XM4) gives about a quarter of the PH1 term and 40 % of the PH2 term.
+A lower load gm/ID is the next lever, but the load diode also biases the cascodes, and at ss_cold the input pair keeps only about 0.1 V of VDS.
+
 Sequencer flow
 --------------
 

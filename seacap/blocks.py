@@ -22,7 +22,9 @@ GAIN_LEVELS = (0.27, 0.35, 0.43, 0.51, 0.59, 0.67, 0.75, 0.83)
 PAD_CAPACITANCE = 1e-12
 
 # dC levels of the transistor transfer, one conversion each
-TRANSFER_LEVELS_FF = (-350.0, 0.0, 350.0)
+# The first level is held for two conversions and read in the second, because the first conversion
+# after the release comes before the amplifier has settled its reset.
+TRANSFER_LEVELS_FF = (-350.0, -350.0, 0.0, 350.0)
 
 
 def say(text):
@@ -379,14 +381,41 @@ OPERATING_NODES = ("ctr", "outca", "out", "ibca", "ibsh")
 OPERATING_BAND_V = 0.02
 BIAS_GATE_LEAST_V = 0.2
 
+# the node of each view of model.NoiseSpectra, by phase
+NOISE_VIEWS = {
+    "ph1": {"reset": "q1", "hold": "vhold", "hold_charge": "qhold"},
+    "ph2": {"transfer": "vtransfer", "transfer_charge": "qsum"},
+}
 
-def noise_deck(setting, phase, outputs, capacitance):
-    """.noise of the charge amplifier and the S/H in one phase, every block on transistors.
 
-    outputs maps a file name to the node or expression written as its spectrum.
-    """
+def summing_charge(node, capacitance):
+    """E-sources that give the charge on CTR over CF at node."""
     c = capacitance
     csum = c["csum"] + PAD_CAPACITANCE
+    return [
+        f"E{node}1 {node} {node}a ctr 0 {csum / c['cf']:.9g}",
+        f"E{node}2 {node}a {node}b xca.f 0 -1",
+        f"E{node}3 {node}b {node}c top 0 {-c['ctop'] / c['cf']:.9g}",
+        f"E{node}4 {node}c 0 bot 0 {-c['cbot'] / c['cf']:.9g}",
+    ]
+
+
+def hold_charge(node, capacitance):
+    """E-sources that give the charge on the S/H summing node over Ch at node."""
+    beta = capacitance["chold"] / capacitance["chsum"]
+    return [
+        f"E{node}1 {node} {node}a xsh.sum 0 {1 / beta:.9g}",
+        f"E{node}2 {node}a 0 xsh.bp 0 -1",
+    ]
+
+
+def noise_deck(setting, phase, capacitance):
+    """.noise of the charge amplifier and the S/H in one phase, every block on transistors.
+
+    Each view of NOISE_VIEWS is a run of its own, written with every device's spectrum to VIEW.raw.
+    """
+    if re.search(r"\bklu\b", pathlib.Path(setting.header).read_text(), re.IGNORECASE):
+        raise ngspice.SimulationError(f"{setting.header} enables KLU, which breaks .noise")
     lines = [
         preamble(setting, f".noise in {phase.upper()}"),
         f'.include "{ROOT / "benches" / "sensor_fixture.sp"}"',
@@ -409,37 +438,42 @@ def noise_deck(setting, phase, outputs, capacitance):
         "Xwires 0 ctr outca out top bot ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb seacap_wires",
     ]
     if phase == "ph1":
-        # The S/H summing node floats in hold: a noiseless inductor gives it a DC path.
         lines += [
+            "* The S/H summing node floats in hold: a noiseless inductor gives it a DC path.",
             "LSHDC xsh.sum out 1T",
             "* summing-node charge over CF, frozen when S1 opens",
-            f"EQ1 q1 q1a ctr 0 {csum / c['cf']:.9g}",
-            "EQ2 q1a q1b xca.f 0 -1",
-            f"EQ3 q1b q1c top 0 {-c['ctop'] / c['cf']:.9g}",
-            f"EQ4 q1c 0 bot 0 {-c['cbot'] / c['cf']:.9g}",
+            *summing_charge("q1", capacitance),
+            "* S/H summing-node charge over Ch, and OUT without it",
+            *hold_charge("qhold", capacitance),
+            "EVHOLD1 vhold vholda out 0 1",
+            "EVHOLD2 vholda 0 qhold 0 1",
         ]
     else:
-        # The summing node holds only capacitors in PH2: a noiseless inductor gives it a DC path.
-        beta = c["chold"] / c["chsum"]
         lines += [
+            "* The summing node holds only capacitors in PH2: a noiseless inductor gives it a DC path.",
             "LCADC ctr outca 1T",
             "* S/H summing-node charge over Ch, frozen when its reset switch opens",
-            f"EQ1 q2 q2a xsh.sum 0 {1 / beta:.9g}",
-            "EQ2 q2a 0 xsh.bp 0 -1",
+            *hold_charge("q2", capacitance),
+            "* summing-node charge over CF, and the S/H charge without it",
+            *summing_charge("qsum", capacitance),
+            "EVTRANSFER1 vtransfer vtransfera q2 0 1",
+            "EVTRANSFER2 vtransfera 0 qsum 0 -1",
         ]
     vcm = setting.vcm
     lines += [
         f".nodeset v(ctr)={vcm:g} v(outca)={vcm:g} v(xca.f)={vcm:g} v(out)={vcm:g} v(xsh.sum)={vcm:g} v(xsh.bp)={vcm:g}",
         ".control",
         "set num_threads=1",
+        "set filetype=binary",
         "op",
         *(f'echo "op_{node} = $&v({node})"' for node in OPERATING_NODES),
     ]
-    for name, node in outputs.items():
+    # A summary every point makes ngspice keep the spectrum of each device.
+    for view, node in NOISE_VIEWS[phase].items():
         lines += [
-            f"noise v({node}) vvcm dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+            f"noise v({node}) vvcm dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
             "setplot noise1",
-            f"wrdata {name}.txt onoise_spectrum",
+            f"write {view}.raw",
             "destroy all",
         ]
     return "\n".join([*lines, ".endc"])
@@ -456,27 +490,127 @@ def check_operating_point(text, setting, phase):
             raise ngspice.SimulationError(f"the {phase} operating point has the bias off ({node} at {values[f'op_{node}']:.3f} V)")
 
 
-def read_spectrum(path):
-    """Frequency and one-sided density in V^2/Hz from a wrdata file of onoise_spectrum (V/rtHz)."""
-    frequency, vectors = ngspice.read_wrdata(path, ["density"])
-    density = vectors["density"]
-    if np.any(np.diff(frequency) <= 0) or np.any(density < 0) or not np.all(np.isfinite(density)):
+def read_raw(path):
+    """Names and values (points by vectors) of a real binary rawfile from ngspice's write."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} is missing")
+    data = path.read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    try:
+        lines = head.decode("ascii").splitlines()
+        fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+    except (UnicodeDecodeError, KeyError, ValueError, IndexError):
+        raise ngspice.SimulationError(f"{path} is not an ngspice rawfile") from None
+    if not marker or fields.get("Flags", "").strip() != "real":
+        raise ngspice.SimulationError(f"{path} is not a real binary rawfile")
+    if len(body) != count * points * 8:
+        raise ngspice.SimulationError(f"{path} holds {len(body)} bytes of data, not {count} vectors of {points} points")
+    return names, np.frombuffer(body, dtype="<f8").reshape(points, count)
+
+
+def device_name(vector):
+    """The instance that a noise vector belongs to: 'n.xca.xota.xm1.nsg13_lv_nmos' is xca.xota.xm1."""
+    parts = vector.split(".")
+    return vector if len(parts) < 3 else ".".join(parts[1:-1])
+
+
+def read_noise(path):
+    """Frequency, device names and one-sided densities in V^2/Hz (a row per device) of a noise rawfile.
+
+    A device's spectrum is the vector onoise_NAME that its generators onoise_NAME_* add up to. The
+    devices must add up to onoise_spectrum, or a device was missed.
+    """
+    names, values = read_raw(path)
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
         raise ngspice.SimulationError(f"{path} is not a noise spectrum")
-    return frequency, density ** 2
+    frequency = values[:, 0]
+    vectors = {name[len("onoise_"):]: index for index, name in enumerate(names) if name.startswith("onoise_")}
+    stems = {name[:index] for name in vectors for index, letter in enumerate(name) if letter == "_"}
+    totals = [name for name in vectors if name != "spectrum" and name in stems]
+    if not totals:
+        raise ngspice.SimulationError(f"{path} holds no spectrum by device; run .noise with a summary every point")
+    densities = {}
+    for name in totals:
+        device = device_name(name)
+        densities[device] = densities.get(device, 0.0) + values[:, vectors[name]] ** 2
+    devices = sorted(densities)
+    table = np.array([densities[device] for device in devices])
+    total = values[:, vectors["spectrum"]] ** 2
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(table)) or not np.all(np.isfinite(total)):
+        raise ngspice.SimulationError(f"{path} is not a noise spectrum")
+    if np.max(np.abs(table.sum(axis=0) / np.maximum(total, 1e-300) - 1)) > 0.01:
+        raise ngspice.SimulationError(f"the devices of {path} do not add up to its total")
+    return frequency, devices, table
 
 
 def spectra(setting, capacitance):
-    files = {"ph1": {"reset": "q1", "hold": "out"}, "ph2": {"transfer": "q2"}}
+    """Every device's spectrum in each view, from the .noise runs of both phases."""
     found = {}
-    for phase, outputs in files.items():
-        check_operating_point(run(setting, f"noise_{phase}", noise_deck(setting, phase, outputs, capacitance)), setting, phase)
-        for name in outputs:
-            found[name] = read_spectrum(setting.folder / f"{name}.txt")
+    for phase, views in NOISE_VIEWS.items():
+        check_operating_point(run(setting, f"noise_{phase}", noise_deck(setting, phase, capacitance)), setting, phase)
+        for view in views:
+            found[view] = read_noise(setting.folder / f"{view}.raw")
     frequency = found["reset"][0]
-    for name, (grid, _) in found.items():
+    devices = sorted(set().union(*(names for _, names, _ in found.values())))
+    views = {}
+    for view, (grid, names, table) in found.items():
         if grid.size != frequency.size or np.max(np.abs(grid / frequency - 1)) > 1e-6:
-            raise ngspice.SimulationError(f"the spectrum {name} lies on another frequency grid")
-    return model.NoiseSpectra(frequency, found["reset"][1], found["transfer"][1], found["hold"][1])
+            raise ngspice.SimulationError(f"the {view} spectra lie on another frequency grid")
+        rows = np.zeros((len(devices), frequency.size))
+        rows[[devices.index(name) for name in names]] = table
+        views[view] = rows
+    return model.NoiseSpectra(frequency, devices, **views)
+
+
+# labels of devices in an extracted netlist
+
+INSTANCES = {line.split()[0].lower(): line.split()[-1].lower() for line in (CORE, TRIM, SH, BIAS)}
+
+
+def read_subcircuits(text):
+    """Each subcircuit's instances as name: (nodes, cell), lower case, with continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    cells, current = {}, None
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = cells.setdefault(words[1].lower(), {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            positional = [word.lower() for word in words if "=" not in word]
+            current[keyword] = (positional[1:-1], positional[-1])
+    return cells
+
+
+def device_labels(names, netlist_text, instances=INSTANCES):
+    """A label for each device that an extraction numbers (xca.x7): its cell and first three nodes.
+
+    The fingers of one drawn device share those, so their contributions add up under one label.
+    Devices with names of their own keep them.
+    """
+    cells = read_subcircuits(netlist_text)
+    labels = {}
+    for name in names:
+        parts = name.split(".")
+        if len(parts) < 2 or not re.fullmatch(r"x\d+", parts[-1]) or parts[0] not in instances:
+            continue
+        cell = instances[parts[0]]
+        for part in parts[1:-1]:
+            cell = cells.get(cell, {}).get(part, (None, None))[1]
+        found = cells.get(cell, {}).get(parts[-1])
+        if found:
+            nodes, kind = found
+            labels[name] = f"{'.'.join(parts[:-1])} {kind} {' '.join(nodes[:3])}"
+    return labels
 
 
 # model parameters
@@ -545,6 +679,7 @@ def transistor_transfer(setting, levels=TRANSFER_LEVELS_FF):
         x, y = post.transfer_levels(time, vectors)
     except measure.MeasurementError as error:
         raise ngspice.SimulationError(f"the transistor transfer: {error}") from None
-    if x.size != len(levels):
-        raise ngspice.SimulationError(f"the transistor transfer gave {x.size} levels, not {len(levels)}")
+    distinct = len(dict.fromkeys(levels))
+    if x.size != distinct:
+        raise ngspice.SimulationError(f"the transistor transfer gave {x.size} levels, not {distinct}")
     return x, y

@@ -18,9 +18,11 @@ FULL_SCALE_FF = 350.0
 # band of the wake-up time in V
 WAKEUP_BAND_V = 2e-3
 
-# COUNT that the pdpulse bench programs, and the least record after its last pulse
+# COUNT that the pdpulse bench programs, the time after its count in which READY is judged, and
+# the guard before a PD pulse, for READY and HOLD that start to move before PD reaches half swing
 PDPULSE_COUNT = 6
-LAST_WINDOW_S = 0.5e-6
+RETURN_WINDOW_S = 0.3e-6
+PD_EDGE_GUARD_S = 10e-9
 
 COLUMNS = {
     "transfer": ["clk", "out", "dcff", "pd", "ready"],
@@ -90,7 +92,11 @@ def transfer(time, vectors):
 
 
 def core(time, vectors):
-    """Charge-amplifier output read just before CLK rises, at the end of the PH2 that integrated each dC."""
+    """Charge-amplifier output read just before CLK rises, at the end of the PH2 that integrated each dC.
+
+    The last two reads hold one level after a full-scale step, and their difference is what the
+    reset leaves of the sample before.
+    """
     clock = vectors["clk"]
     threshold = (clock.max() + clock.min()) / 2
     moments = measure.crossings(time, clock, threshold, +1) - READ_BEFORE_S
@@ -99,16 +105,39 @@ def core(time, vectors):
         raise measure.MeasurementError("the clock has no rising edge to read at")
     output = measure.value_at(time, vectors["outca"], moments)
     imbalance = np.round(measure.value_at(time, vectors["dcff"], moments), 3)
+
+    # reset memory: the record ends with a level held for two conversions after the other full scale
+    if imbalance.size < 4 or imbalance[-1] != imbalance[-2] or abs(imbalance[-1] - imbalance[-3]) < FULL_SCALE_FF:
+        raise measure.MeasurementError("the core record must end with one level held for two conversions after a step of full scale or more")
+    memory = (output[-2] - output[-1]) * 1e3
+    print(f"core: dC {imbalance[-1]:g} fF after {imbalance[-3]:g} fF reads {memory:+.4f} mV from the same level after itself", flush=True)
+    output, imbalance = output[:-2], imbalance[:-2]
     levels = measure.last_of_each_level(imbalance, output)
     x = np.array([level for level, _ in levels])
     y = np.array([value for _, value in levels])
     if x.size < 3 or x.min() > -FULL_SCALE_FF or x.max() < FULL_SCALE_FF:
         raise measure.MeasurementError(f"the core needs three or more levels over +-{FULL_SCALE_FF:g} fF, found {x.size}")
-    slope, _ = measure.fit_line(x, y)
+    slope, intercept = measure.fit_line(x, y)
     if abs(slope) < 1e-5:
         raise measure.MeasurementError(f"OUTCA does not follow dC ({slope * 1e3:.2g} mV/fF)")
     print(f"core: {x.size} levels from {x.min():g} to {x.max():g} fF, {slope * 1e3:.4f} mV/fF at OUTCA", flush=True)
-    return {"nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF)}
+
+    # residual of each level from the line, in mV
+    figures = {"nonlinearity_pct": measure.nonlinearity_pct(x, y, FULL_SCALE_FF), "reset_memory_mv": memory}
+    for level, value in zip(x, y):
+        residual = (value - (slope * level + intercept)) * 1e3
+        print(f"core: dC {level:g} fF, OUTCA {value:.6f} V, residual {residual:+.4f} mV", flush=True)
+        name = residual_name(level)
+        if name in figures:
+            raise measure.MeasurementError(f"the core holds dC = {level:g} fF twice, so its residual has no one name")
+        figures[name] = residual
+    return figures
+
+
+def residual_name(level):
+    """The figure name of a level's residual, such as residual_minus_262p5_mv for -262.5 fF."""
+    sign = "minus_" if level < 0 else "plus_" if level > 0 else ""
+    return f"residual_{sign}{abs(level):g}_mv".replace(".", "p")
 
 
 def power_down_release(time, vectors):
@@ -192,59 +221,69 @@ def sample_before(time, signal, moment):
 def pdpulse(time, vectors, count=PDPULSE_COUNT):
     """Wrong outcomes of the PD pulses that follow READY's rise.
 
-    Every pulse but the last must be followed by COUNT clock rises before the next one, so READY's
-    return is judged there. The record may stop LAST_WINDOW_S after the last pulse, which is then
-    judged only for READY falling, HOLD rising and READY not coming back early.
+    Each pulse must be followed by COUNT clock rises and RETURN_WINDOW_S before the next pulse or
+    the end of the record, and the pulses must fall in both PH1 and PH2. A pulse counts one wrong
+    outcome for each of: READY still high at its end, HOLD not low before it or not high after it,
+    and READY not back within RETURN_WINDOW_S of the COUNT-th clock rise after it (early, late or
+    never) or not high from then until the next pulse.
     """
     clock, ready, hold = vectors["clk"], vectors["ready"], vectors["hold"]
+    for name in COLUMNS["pdpulse"]:
+        if not np.all(np.isfinite(vectors[name])):
+            raise measure.MeasurementError(f"{name} holds values that are not numbers")
     threshold = (clock.max() + clock.min()) / 2
     pulses = power_down_pulses(time, vectors["pd"])
     clock_rises = measure.crossings(time, clock, threshold, +1)
     ready_rises = measure.crossings(time, ready, threshold, +1)
-    ready_falls = measure.crossings(time, ready, threshold, -1)
-    if sample_before(time, ready, pulses[0][0]) <= threshold:
+    if sample_before(time, ready, pulses[0][0] - PD_EDGE_GUARD_S) <= threshold:
         raise measure.MeasurementError("READY is not high before the first pulse")
 
     wrong = 0
+    phases = set()
     for index, (start, end) in enumerate(pulses):
         last = index + 1 == len(pulses)
         stop = time[-1] if last else pulses[index + 1][0]
-        clocks_after = int(np.sum((clock_rises > end) & (clock_rises <= stop)))
-        if last and stop - end < LAST_WINDOW_S:
-            raise measure.MeasurementError(f"the record stops {(stop - end) * 1e9:.0f} ns after the last pulse")
-        if not last and clocks_after < count:
-            raise measure.MeasurementError(f"pulse {index + 1} is followed by {clocks_after} clock rises, fewer than COUNT")
-        judge_return = clocks_after >= count
+        after = clock_rises[clock_rises > end]
+        if after.size < count or after[count - 1] + RETURN_WINDOW_S > stop:
+            raise measure.MeasurementError(
+                f"pulse {index + 1} is not followed by {count} clock rises and {RETURN_WINDOW_S * 1e9:.0f} ns before "
+                + ("the end of the record" if last else "the next pulse"))
+        due = after[count - 1]
         phase = "PH1" if measure.value_at(time, clock, start)[0] > threshold else "PH2"
+        phases.add(phase)
         faults = []
+        outcome = "reset"
 
-        # READY falls during the pulse and comes back after COUNT clock rises
-        if sample_before(time, ready, start) <= threshold:
-            low_from = start
-        else:
-            falls = ready_falls[(ready_falls >= start) & (ready_falls <= end)]
-            low_from = falls[0] if falls.size else None
-        if low_from is None:
+        # READY low at the end of the pulse, then back at exactly COUNT clock rises and high until the next pulse
+        if sample_before(time, ready, end) > threshold:
             faults.append("READY did not fall")
         else:
-            back = ready_rises[(ready_rises > low_from) & (ready_rises < stop)]
+            back = ready_rises[(ready_rises > end) & (ready_rises < stop)]
             if back.size == 0:
-                if judge_return:
-                    faults.append("READY did not come back")
+                faults.append("READY did not come back")
             else:
                 clocks = int(np.sum((clock_rises > end) & (clock_rises <= back[0])))
-                if clocks < count:
+                held = (time > back[0]) & (time <= stop - PD_EDGE_GUARD_S)
+                if clocks != count:
                     faults.append(f"READY back after {clocks} clock rises")
+                elif back[0] > due + RETURN_WINDOW_S:
+                    faults.append(f"READY back {(back[0] - due) * 1e9:.0f} ns after clock rise {count}")
+                elif np.any(ready[held] <= threshold):
+                    faults.append("READY fell again")
+                else:
+                    outcome = f"reset, READY back {(back[0] - due) * 1e9:.0f} ns after clock rise {count}"
 
         # HOLD low before the pulse and high again after it
-        after = (time >= end) & (time < stop)
-        if sample_before(time, hold, start) > threshold or not np.any(hold[after] > threshold):
+        after_pulse = (time >= end) & (time < stop)
+        if sample_before(time, hold, start - PD_EDGE_GUARD_S) > threshold or not np.any(hold[after_pulse] > threshold):
             faults.append("HOLD not re-asserted")
 
         wrong += len(faults)
-        print(f"pdpulse: pulse {index + 1}, {(end - start) * 1e9:.1f} ns in {phase} at {start * 1e6:.3f} us"
-              + ("" if judge_return else f", {clocks_after} clock rises after it") + ": "
-              + (", ".join(faults) if faults else "reset"), flush=True)
+        print(f"pdpulse: pulse {index + 1}, {(end - start) * 1e9:.1f} ns in {phase} at {start * 1e6:.3f} us: "
+              + (", ".join(faults) if faults else outcome), flush=True)
+
+    if phases != {"PH1", "PH2"}:
+        raise measure.MeasurementError(f"the record needs pulses in PH1 and PH2, found only {', '.join(sorted(phases))}")
     return {"wrong_outcomes": wrong}
 
 

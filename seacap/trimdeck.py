@@ -16,9 +16,10 @@ FIRST_RISE_S = 0.5e-6
 CHANGE_AFTER_RISE_S = 0.1e-6
 RAMP_S = 50e-9
 
-# first change on the third CLK rise, after the two conversions that follow the power-down release
-# The bench holds HOLD low, and the second conversion is already within 1 uV of the third at tt and ss_cold.
-FIRST_PERIOD = 2
+# first change on the fourth CLK rise, after the three conversions that follow the power-down release
+# The bench holds HOLD low. At ss_cold the second conversion after the release read 0.5 mV off, which
+# shifted every carry step by the bit's order, so the reference is read in the third.
+FIRST_PERIOD = 3
 
 # dC of the sensitivity level at code 0, in fF
 SENSITIVITY_FF = 175
