@@ -20,7 +20,7 @@ SOURCES = {
     "powerdown": "extracted core",
     "trim": "signal path, extracted core",
     "core": "extracted core",
-    "stability": "schematic",
+    "stability": "extracted core, S/H on its schematic",
     "startup": "schematic",
     "pdpulse": "schematic",
     "noise": "model, an estimate from transistor .noise",

@@ -87,7 +87,7 @@ def test_offset_picks_the_upper_3sigma_in_either_order(tmp_path):
 def test_table_sources_and_run():
     lines, _ = rows()
     assert lines["gain"][5:7] == ["extracted core", "demo"]
-    assert lines["margin"][5] == "schematic"
+    assert lines["margin"][5] == "extracted core, S/H on its schematic"
     assert "estimate" in lines["noise"][5]
 
 

@@ -90,11 +90,15 @@ The plot comes from `make curve` on commit 4fc3e13 (the transfer bench at tt thr
 ![Charge-amplifier core layout](doc/plots/seacap_ca_layout.png)
 
 `make layout` draws the core (layout/seacap_ca.py) from the kit's PCells into build/gds/seacap_ca.gds, and `make layout-plot` draws the picture above.
-The input pair is common-centroid (A B B A) with a dummy at each end, and the cascodes and the mirror load are interdigitated (A B B A).
-The four CF units form a symmetric 2 × 2 array: every top plate joins a central TopMetal1 bar on CTR and every bottom plate joins an outer Metal5 frame on F, which the OTA drives, so all four units see the same wiring.
-CTR drops from the array straight onto the input pair, S1 and the keeper and crosses no phase line.
-Every NMOS row has its substrate ties and every PMOS group its own n-well with ties, and every port is labelled on Metal3 in the top cell.
-The core holds 33 devices in 96.6 × 117.6 µm (11,359 µm²), and passes the kit's DRC deck and the LVS match in the sign-off.
+The script places each row of devices and draws every net by hand, in named tracks, with no router.
+The input pair is common-centroid (A B B A) inside a substrate tie ring with a dummy at each end, and sits directly over its cascodes, so each input drain runs straight to the cascode source that it feeds.
+Its tracks run in the order X1, TAIL, X2 with equal lengths, which leaves X1 and X2 with 2.28 and 2.45 fF to TAIL and 0.26 and 0.30 fF to CTR and VCM (extraction of the final layout).
+The cascode and load rows are interdigitated (A B B A) with tied dummies at both ends, and S1's n-well is centred on the pair's axis.
+The output stage, its 2.4 pF Miller capacitor and the 46 kΩ nulling resistor sit together at the end of the load row. The two 4.06 pF reset capacitor units, their nulling resistor and switch sit beside them, and the delay that makes the reset capacitor's phase (a folded 2.9 MΩ rhigh resistor, 0.5 pF and its gate) lies on the bottom edge.
+The four CF units form a symmetric 2 × 2 array: every top plate joins a central TopMetal1 bar on CTR and every bottom plate an outer Metal5 frame on F.
+CTR leaves the core on TopMetal2 over the CF array at the top edge, while every other pin, the phase and plate pins among them, lies on the bottom edge.
+The CTR drop crosses no phase track: the extraction gives CTR 0.154 fF to PH1E and 0.179 fF to PH1EB, both at S1's own gates, and none to PH1, PH1B, PH2 or PH2B.
+The core holds 48 devices in 176.9 × 123.1 µm (21,778 µm²), and passes the kit's DRC deck and the LVS match in the sign-off.
 
 ## Ports
 
@@ -122,7 +126,7 @@ Read OUT just before CLK falls. OUT starts each hold from VCM and returns to VCM
 
 | Cell | File | Content |
 |---|---|---|
-| seacap_ca | circuits/seacap_ca.sp, layout/seacap_ca.py | cascoded two-stage Miller OTA with a power-down tail switch, CF as four 317 fF cap_cmim units, S1 with dummy, S2, S3, plate switches, summing-node keeper; drawn |
+| seacap_ca | circuits/seacap_ca.sp, layout/seacap_ca.py | cascoded two-stage Miller OTA with a power-down tail switch and a filtered bias mirror, an 8.1 pF reset capacitor that joins its Miller loop about 1 µs into PH1 through a delayed phase made in the core, CF as four 317 fF cap_cmim units, S1 with dummy, S2, S3, plate switches, summing-node keeper; drawn |
 | seacap_trim | circuits/seacap_trim.sp | 64 cap_cmim units of 2.15 fF, plate drivers between VP and VN (bit 0 between VCM and VN), sign select |
 | seacap_sh | circuits/seacap_sh.sp | flip-around S/H with a 1 pF hold capacitor and a two-stage Miller OTA driving 2 pF |
 | seacap_clkgen | circuits/seacap_clkgen.sp | non-overlap generator with RC delays and early phases, PD parking, VDDL header and discharge, sequencer reset restarted by PD, READY clamp |
@@ -244,30 +248,31 @@ The offset, supply, power-down and PD pulse decks also use ngspice's KLU solver,
 
 | Bench | What it measures |
 |---|---|
-| trim | signal path with the sequencer left out and HOLD held low: held OUT at each magnitude bit alone and at ±127, for both signs, with the sensitivity of the same run; each carry step (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) is the bit's weight less the weights below it; the stimulus is benches/trim_sources.sp, written by `python3 -m seacap.trimdeck` (`make benches`) |
-| pdpulse | clock generator, sequencer and bias on transistors with COUNT = 6: PD pulses of 20 and 50 ns in PH1 and in PH2, each after READY has risen, with the wrong outcomes counted (READY not falling, HOLD not re-asserted, READY back early, or READY not back before the next pulse); the record stops one clock rise after the last pulse, so only the first three pulses are judged for READY's return |
+| trim | signal path with the sequencer left out and HOLD held low: held OUT at each magnitude bit alone and at ±127, for both signs, with the sensitivity of the same run and the reference (ΔC = 0, code 0) read in the third conversion after the release; each carry step (0 to 1, 1 to 2, 3 to 4, up to 63 to 64) is the bit's weight less the weights below it; the stimulus is benches/trim_sources.sp, written by `python3 -m seacap.trimdeck` (`make benches`) |
+| pdpulse | clock generator, sequencer and bias on transistors with COUNT = 6: one run of 229.06 µs with four PD pulses (20 ns in PH1, 20 ns in PH2, 50 ns in PH1, 50 ns in PH2), each 1 µs into the phase of the period in which READY came back, so each follows READY's rise and is followed by its whole count; a pulse counts a wrong outcome for READY still high at its end, HOLD not low before it or not high after it, and READY not back within 0.3 µs after the 6th CLK rise after it or not high until the next pulse; CLK first rises 1.001 µs after the release (benches/pdpulse.sp gives the reason) |
 | transfer | held OUT over nine ΔC levels from −350 to +350 fF, one conversion each; slope and nonlinearity by seacap.post, and the CLK rises to READY with COUNT = 8 |
 | wakeup | time from PD release until the held OUT stays within 2 mV of its last value, at ΔC = +350 fF; with COUNT = 6, the CLK rises until READY rises, READY's later falls, and the held samples after READY outside 2 mV |
-| offset | signal path with the sequencer left out and HOLD held low: held OUT minus VCM at ΔC = 0 and trim code 0, in the first conversion after a release at 0.1 µs, before the first CLK rise (within 2 µV of the third conversion at tt) |
+| offset | signal path with the sequencer left out and HOLD held low: held OUT minus VCM at ΔC = 0 and trim code 0, in the second conversion after a release at 0.1 µs, before the first CLK rise |
 | supply | mean VDD current over two periods of conversion |
 | powerdown | mean VDD current over two periods with PD high and CLK running |
-| stability | loop phase margin of each OTA in its phase configuration, by Middlebrook's method, each biased by its own bias block and with 1 pF on CTR |
+| stability | loop phase margin of each OTA in its phase configuration, each biased by its own bias block and with the sensor, 1 pF of pad and the parent's CTR route on CTR; the charge amplifier is the drawn core from its extraction: in PH1 broken outside the core at OUTCA with S1 placed again outside it (Middlebrook's method), both before the reset capacitor joins (its delayed phase held low) and after, the row taking the smaller margin; in PH2 closed, from the response to VP divided by its value at 100 Hz; the S/H in hold from its schematic, broken at its OTA output |
 | startup | bias output current from PD release until it stays within 5 % |
 | clkgen | non-overlap, early lead, edges, reset release and power-down current of the clock generator alone (no row) |
 | noise | command bench (seacap/readout.py): .noise of the extracted core in PH1 and PH2 and of the S/H in hold, each with its switches as transistors, the bias block and 1 pF on CTR, folded by the CDS transfer and by sampling in seacap/model.py into the density at OUT at 100 Hz; an estimate, because ngspice has no periodic noise analysis (doc/model.rst) |
-| model | command bench: the model's sensitivity from block runs at the same corner (CF and Csum from an AC run of the extracted core, the OTA gains over the output range, the charge that S1 injects), against a transistor transfer of the core, the S/H, the clock generator and the bias at ΔC = −350, 0 and +350 fF; and the dynamic range over the model's noise |
-| sequencer | command bench (seacap/sequencer.py): the self-checking Icarus testbench against a reference model over every COUNT with PD asserted and released at seeded points, and the reset test that counts unknown outputs after PD, each on the RTL, on the Yosys gates and on the routed Verilog with the kit's cell models; the self-checking bench also lowers COUNT from 12 to 6 while counting |
+| model | command bench: the model's sensitivity from block runs at the same corner (CF and Csum from an AC run of the extracted core, the OTA gains over the output range, the charge that S1 injects), against a transistor transfer of the core, the S/H, the clock generator and the bias at ΔC = −350 (held for two conversions and read in the second), 0 and +350 fF; and the dynamic range over the model's noise |
+| sequencer | command bench (seacap/sequencer.py): the self-checking Icarus testbench against a reference model over every COUNT with PD asserted and released at seeded points, and the reset test that counts unknown outputs after PD, each on the RTL, on the Yosys gates and on the routed Verilog with the kit's cell models; the self-checking bench also lowers COUNT from 12 to 6 while counting, raises it from 6 to 15 while counting and after READY, and checks 2 ns after each change |
 | flow | command bench (flow/run.sh): the sequencer through the kit's stock OpenROAD flow with slow and fast corners, then timed at each corner with a 5 % derate on the final layout; route violations (the router's plus the markers of the platform's KLayout DRC deck on the final GDS, run without its global density rules) and the worst setup and hold slack |
-| core | the drawn core alone (signoff/seacap_ca.toml), clocked by the clock generator and biased by the bias block with HOLD low, with the sensor, the trim array and the S/H as its load: OUTCA at the end of each PH2 over nine ΔC levels, and its nonlinearity |
+| core | the drawn core alone (signoff/seacap_ca.toml), clocked by the clock generator and biased by the bias block with HOLD low, with the sensor, the trim array and the S/H as its load: OUTCA at the end of each PH2 over nine ΔC levels, the first (−350 fF) held for three conversions and read in the third, its nonlinearity and each level's residual from the fitted line in mV; then −350 fF for two conversions after +350 fF, whose difference is the reset's memory of the sample before |
 
 The held output is read 20 ns before CLK falls. The sample read there was taken in the PH2 before it, so the scripts pair each read with the ΔC of that PH2.
 The core's output is read 20 ns before CLK rises, at the end of the PH2 that integrated it.
 
-Four planted faults check that the sign-off catches a designer's slip, each a patch in tests/faults/ that signoff applies to a copy:
+Five planted faults check that the sign-off catches a designer's slip, each a patch in tests/faults/ that signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | cf_unit_flipped (signoff/seacap_ca.toml) | a CF unit drawn the other way round, so that its bottom plate lands on CTR | LVS |
-| nulling_resistor_bypassed | the Miller capacitor wired past the nulling resistor | the PH1 phase margin (stability_reset) |
-| input_pair_narrow | the charge amplifier's input pair drawn 1.2 µm wide in place of 5 µm, in the schematic and the layout | the noise estimate at ff_hot (noise) |
+| nulling_resistor_bypassed | the Miller capacitor wired past the nulling resistor, in the schematic and the layout | the PH1 phase margin before the reset capacitor joins (stability_reset) |
+| bias_resistor_short | the bias resistor drawn at half its length, which doubles every OTA current and moves the model's noise terms | the active current at tt (active_current) |
 | ready_one_clock_early | READY raised once the count reaches one less than the clamped COUNT | the self-checking Icarus bench (sequencer_bench) |
+| ready_not_held | the edge count runs on after READY and READY does not hold itself, so a COUNT raised after READY drops READY until the count reaches it | the self-checking Icarus bench (sequencer_bench) |
