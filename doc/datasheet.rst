@@ -12,6 +12,7 @@ The sensor's centre electrode CTR is the summing node of a charge amplifier.
 The two outer plates are driven in opposite directions between VP and VN, so each conversion moves a charge of 0.9 V × ΔC onto CTR.
 The feedback capacitor CF (1.268 pF) does the correlated double sampling itself.
 In PH1 (CLK high) the amplifier is reset through CF, which stores the OTA's offset and 1/f noise.
+About 1 µs into PH1 an 8.1 pF reset capacitor joins the amplifier's Miller loop, so that the noise frozen when the reset ends sees a slow loop, while the step of the plates at the start of PH1 is settled by the fast one.
 In PH2 the same CF integrates the sensor charge, so the stored error cancels and no separate CDS capacitor is needed.
 A flip-around sample-and-hold takes the amplifier's output at the end of PH2 and holds it at OUT through the next PH1.
 
@@ -126,6 +127,7 @@ Using the readout
 Hold PD high while VDD ramps, because the sequencer has no power-on reset of its own.
 When you release PD, the bias starts, VDDL comes up and the sequencer leaves reset.
 HOLD then keeps PH1 for the first two clocks, so the amplifier starts from a clean reset.
+At ss_cold the first two conversions after a release are not settled yet (the second read 0.6 mV off in the core bench without HOLD), which a COUNT of 6 or more masks.
 READY rises at the CLK rise that completes the programmed count and stays high until PD is asserted again.
 If you lower COUNT while the sequencer counts, READY rises at the next CLK rise once the count has reached the new value.
 Program COUNT to cover the wake-up time at your clock, because READY marks every later sample valid.
@@ -163,11 +165,11 @@ Curves
 
 .. figure:: plots/noise_spectrum.png
 
-   Output noise density from the model, which folds the transistor .noise spectra of both amplifiers by the CDS and sampling transfer.
+   Output noise density from the model, which folds the transistor .noise spectra of every device of both amplifiers by the CDS and sampling transfer, against a long record whose noise is drawn from the same spectra in the time domain (``make model-spectrum`` at tt, schematic blocks).
 
 .. figure:: plots/seacap_ca_layout.png
 
-   Layout of the charge-amplifier core (96.6 × 117.6 µm), with the common-centroid input pair and the 2 × 2 array of CF units.
+   Layout of the charge-amplifier core (176.9 × 123.1 µm), with the common-centroid input pair in its tie ring, the 2 × 2 array of CF units under the CTR pin on TopMetal2 at the top edge, the two reset capacitor units on the right, and every other pin on the bottom edge.
 
 Results
 -------
@@ -187,6 +189,8 @@ The Source column says what was simulated.
      - the whole circuit on transistors, with the charge-amplifier core from its extraction, the other blocks on their schematics with estimated wire loads, and the sequencer from its routed netlist
    * - signal path, extracted core
      - as extracted core, with the sequencer left out and HOLD held low, which it is once the wake-up is over
+   * - extracted core, S/H on its schematic
+     - the stability bench: the charge amplifier's loops on the core's extraction, the S/H's hold loop on its schematic
    * - schematic
      - the blocks of that bench on their schematics
    * - model

@@ -311,6 +311,11 @@ The offset samples took 64 s each for 12.35 us, because the release and the firs
 Without KLU the transfer, trim, wake-up and core decks took 4 to 17 % more CPU than with it in attempt 1.
 The three attempts are in the README's CI time section.
 
+**The PD pulse bench as one run held the sign-off at its end.**
+signoff starts the PD pulse bench after the benches of the locked rows, and as one run of 229.06 us (four pulses, READY's return judged after each) it took 12.3 to 13.3 CPU-minutes a corner and kept the clean-clone run of commit ecf8fed waiting for about 13 minutes at its end (2011 s in all, on an 8-core AMD EPYC host).
+Two runs of 135.31 us, 20 ns in PH1 and 50 ns in PH2 and then the other way round, gave no wrong outcome at tt and ss_cold, but the second stopped at ff_hot at the CLK rise 103.56 us into the record ('timestep too small' on node clk, hand run), so the bench stays one run.
+The planted fault bias_resistor_short reran the whole-circuit supply bench after the spec checks, for about 4 minutes, so it was replaced by one that the stability bench catches in seconds (Noise with margin).
+
 Bench fixture
 -------------
 
@@ -371,7 +376,9 @@ The offset bench, which leaves the sequencer out, now reads the second conversio
 
 **The narrow input pair no longer fails the noise row.**
 The planted fault that made the charge amplifier's input pair four times narrower (1.88 um) gave -109.93 dBV/rtHz at ff_hot and -111.71 at tt with the new compensation, within the row's -106.
-It was taken out of the sign-off and replaced by another slip that moves the model's figures and that a row catches: the bias resistor drawn at half its length (bias_resistor_short), which doubles every OTA current and takes the active current at tt over 20 uA.
+It was taken out of the sign-off and replaced by another slip that moves the model's figures and that a row catches.
+The first replacement, the bias resistor drawn at half its length (bias_resistor_short), doubled every OTA current and took the active current at tt to 34.3 uA, and the clean-clone CI run of commit ecf8fed caught it, but its rerun of the whole-circuit supply bench held that run for about 4 minutes at its end.
+It is now the S/H's Miller capacitor drawn at half its side (sh_miller_half_side, a quarter of 1.75 pF), which leaves the hold loop 55.5, 59.0 and 51.9 degrees at tt, ss_cold and ff_hot and raises the model's S/H term at ff_hot from 189 to 267 uV (-110.54 against -111.17 dBV/rtHz), in the stability bench of a few seconds (hand runs on a patched copy).
 
 **-112 dBV/rtHz at ff_hot was not reached.**
 The design reaches -111.12 dBV/rtHz at ff_hot, -112.74 at tt and -114.32 at ss_cold (noise bench on the schematic).

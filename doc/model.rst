@@ -35,20 +35,33 @@ The output of one conversion follows the CDS charge balance of the readout paper
      - S1 opening onto Csum (√(kT·Csum)/CF at OUT), S2 onto CF (√(kT/CF)), the S/H reset switch onto Ch
      - the capacitances above; printed for comparison only, since the switches are transistors in the .noise decks and their noise is already inside the phase terms
    * - PH1 reset
-     - the charge on CTR frozen when S1 opens, over CF: Csum·v(CTR) − CF·v(F) − CT·v(TOP) − CB·v(BOT)
-     - .noise of the core in PH1
+     - the charge on CTR frozen when S1 opens (t1), over CF: Csum·v(CTR) − CF·v(F) − CT·v(TOP) − CB·v(BOT)
+     - .noise of the core in PH1, with the reset capacitor joined
    * - PH2
-     - the charge on the S/H summing node frozen at the end of PH2, over Ch, which carries the charge amplifier's output
+     - the charge on the S/H summing node frozen at the end of PH2 (t2), over Ch, less the summing node's own charge in PH2
      - .noise of the core and the S/H in PH2
+   * - PH2 summing-node charge
+     - the charge on CTR over CF in PH2, which a current into the floating node gathers only between t1 and t2
+     - the same PH2 run
    * - S/H hold
-     - OUT during the hold, read at the end of PH1
+     - OUT during the hold, read at the end of PH1 (t3), less the S/H summing node's own charge in hold
      - .noise of the S/H in hold
+   * - S/H hold charge
+     - the charge on the S/H summing node over Ch in hold, which gathers only between t2 and t3
+     - the same PH1 run
 
-The OTA and switch noise of the two phases is folded into the held sample sequence at 128 kHz.
-The part common to PH1 and PH2 is one source seen twice, half a period apart, so at low frequency it is cancelled by |H|² = 4·sin²(πf·Ts/2), as in Eq. (12) of the readout paper.
-Sampling then folds every alias f + k·fs down to 100 Hz.
-White samples of rms σ give a one-sided density of 2σ²/fs, so −106 dBV/√Hz is 1.27 mV rms of white sample noise.
-The terms below are quoted in that form.
+Every .noise run keeps the spectrum of each device (ngspice prints them when a summary is asked for), and the model folds each device on its own into the held sample sequence at 128 kHz.
+What a device gives both the reset and the transfer (the charge amplifier's OTA), up to the smaller of its two spectra, is one process seen at t1 and at t2, half a period apart, so it takes |H|² = 4·sin²(πf·Ts/2) at every alias f + k·fs, as in Eq. (12) of the readout paper.
+What it gives both the transfer and the hold (the S/H's own OTA, which the flip-around cancels the same way) is one process at t2 and t3.
+A current into a floating summing node gathers only between the instant that resets the node and the one that samples it, so each summing-node charge takes the same factor.
+Everything else is sampled once and counts with weight 1 at every alias.
+A shared part is split evenly between its two phases, so the squares of the three printed terms add up to the density, 2·(PH1² + PH2² + S/H²)/fs.
+White samples of rms σ give a one-sided density of 2σ²/fs, so −106 dBV/√Hz is 1.27 mV rms of white sample noise, and the terms below are quoted in that form.
+
+Folding by device matters here.
+Taken as sampled once, the gate current of S1's dummy, which integrates on CTR in PH2, would read 814 µV at tt instead of 31 µV, and the S/H OTA's own 1/f noise 788 µV instead of 184 µV shared, and the estimate would fail its row.
+The tests (tests/test_model.py) check the folding against a known answer that does not come from the model: continuous noise synthesised on a fine time grid, sampled at the two instants, differenced and measured with Welch's method, for a white source seen in one phase, a white source and a 1/f source seen in both phases, and a current integrating between two instants.
+Each of those tests fails when the model's answer is off by a factor of 2 (shown once on a copy of the model with each factor changed).
 
 The noise decks take the drawn core from its extraction, with the bias block, the trim array at code 0, the S/H and the sensor on their schematics, the estimated wire loads, the references through 1 kΩ with 20 pF, and 1 pF of bond pad on CTR, the most that the ports allow.
 In PH2 the summing node and, in hold, the S/H summing node hold only capacitors, so each gets a 1 TH inductor as a noiseless DC path.
@@ -70,11 +83,11 @@ Each writes its decks into the run's folder, includes the corner's header and th
      - Figures
      - Runs
    * - noise
-     - density_dbv at 100 Hz, and the terms ph1_reset_uv, ph2_uv, sh_uv, ktc_s1_uv, ktc_s2_uv, ktc_sh_uv
-     - rppd check, capacitances, .noise in PH1 and PH2
+     - density_dbv at 100 Hz, and the terms ph1_reset_uv, ph2_uv, sh_uv, ktc_s1_uv, ktc_s2_uv, ktc_sh_uv; the five largest devices of each phase, with their shares, on its log
+     - rppd check, capacitances, five .noise runs in PH1 and PH2, each writing the spectra of every device into a rawfile
    * - model
      - sensitivity_error_pct and dynamic_range_db, with sensitivity_mv_per_ff, transistor_sensitivity_mv_per_ff, noise_density_dbv, injection_offset_mv and gain_spread_pct
-     - the noise runs, the OTA gains, the S1 injection, and a transistor transfer of the core, the S/H, the clock generator and the bias with HOLD low, the sensor, the trim array at code 0 and 2 pF on OUT, at ΔC = −350, 0 and +350 fF, read 20 ns before CLK falls
+     - the noise runs, the OTA gains, the S1 injection, and a transistor transfer of the core, the S/H, the clock generator and the bias with HOLD low, the sensor, the trim array at code 0 and 2 pF on OUT, at ΔC = −350 (held for two conversions and read in the second), 0 and +350 fF, read 20 ns before CLK falls
 
 Results
 -------
@@ -153,25 +166,28 @@ Long records
 ------------
 
 ``make model-transfer`` runs the block decks at tt by ngspice alone, with the kit's corner lines and every block on its schematic, and passes 141 levels of ΔC from −350 to +350 fF through the model into build/model/transfer_tt.csv.
-``make model-spectrum`` passes a full-scale sine of 245.6 Hz through the model's transfer for 2.05 s at 128 kHz, adds sampled noise shaped to the folded density, and writes doc/plots/noise_spectrum.png.
+``make model-spectrum`` passes a full-scale sine of 245.6 Hz through the model's transfer for 2.05 s at 128 kHz and adds noise drawn from the raw .noise spectra of every device: each device's spectrum is synthesised on a grid of 16 points a period, the part that two instants share as one process, and sampled at t1, t2 and t3 in the time domain, so the record does not reuse the model's folded density.
+It writes doc/plots/noise_spectrum.png.
 
 .. list-table::
    :header-rows: 1
 
    * - Record
-     - Result at tt, schematic blocks
+     - Result at tt, schematic blocks, hand run of commit ecf8fed
    * - make model-transfer
-     - 0.70992 mV/fF, nonlinearity 0.0015 % of full scale, S1 offset 1.11 mV, gain spread 0.035 % (1σ), trim LSB spread 0.019 fF (1σ)
+     - 0.70993 mV/fF, nonlinearity 0.0014 % of full scale, S1 offset 0.81 mV, gain spread 0.035 % (1σ), trim LSB spread 0.019 fF (1σ)
    * - make model-spectrum
-     - −108.39 dBV/√Hz at 100 Hz by the model, −108.07 dBV/√Hz in the record from 50 to 200 Hz with the sine fitted out, dynamic range 93.28 dB
+     - −112.74 dBV/√Hz at 100 Hz by the model, −112.88 dBV/√Hz in the record from 50 to 200 Hz with the sine fitted out, dynamic range 97.64 dB
 
 .. image:: plots/noise_spectrum.png
 
 The plot comes from ``make model-spectrum`` at tt.
 The dashed curve is the PH2 spectrum before sampling, whose 1/f noise the CDS removes, and the flat line is the model's folded density.
+The same record folded with the old weights (everything sampled once at half power) would read 2 dB below the model, so the record now catches a folding error of that kind.
 
 Planted fault
 -------------
 
-The fault input_pair_narrow (tests/faults/input_pair_narrow.patch) makes the input pair of the charge-amplifier OTA 1.2 µm wide in place of 5 µm, in the schematic and in the drawn core, and signoff rebuilds the layout with ``make layout``.
-On a patched copy the noise bench gave −107.16 dBV/√Hz at tt, −109.10 at ss_cold and −105.22 at ff_hot, so the noise row fails at ff_hot.
+The fault that made the charge amplifier's input pair four times narrower no longer fails the noise row: on a patched copy with the reset capacitor the noise bench gave −111.71 dBV/√Hz at tt and −109.93 at ff_hot (schematic blocks, hand runs).
+The model's planted fault is now sh_miller_half_side (tests/faults/sh_miller_half_side.patch), the S/H OTA's Miller capacitor drawn at half its side.
+It raises the model's S/H term at ff_hot from 189 to 267 µV (−110.54 against −111.17 dBV/√Hz), and the stability bench catches it, because the hold loop keeps only 55.5, 59.0 and 51.9 degrees at tt, ss_cold and ff_hot (hand runs on a patched copy).

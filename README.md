@@ -6,6 +6,7 @@ Correlated double sampling happens in the feedback capacitor itself: in PH1 the 
 The two sensor plates take opposite 0.9 V steps between VP = 1.0 V and VN = 0.1 V, so CF is 1.268 pF.
 A flip-around sample-and-hold holds each conversion at OUT through the next PH1.
 A constant-gm bias, a non-overlapping clock generator, a sign-magnitude trim array and a wake-up sequencer complete the macro.
+About 1 µs into PH1 an 8.1 pF reset capacitor joins the charge amplifier's Miller loop, so the OTA noise that the end of the reset freezes on the summing node sees a slow loop, while the plates' step at the start of PH1 is settled by the fast one.
 The charge-amplifier core is drawn and is simulated from its extraction in every whole-circuit bench.
 
 ```
@@ -273,6 +274,6 @@ Five planted faults check that the sign-off catches a designer's slip, each a pa
 |---|---|---|
 | cf_unit_flipped (signoff/seacap_ca.toml) | a CF unit drawn the other way round, so that its bottom plate lands on CTR | LVS |
 | nulling_resistor_bypassed | the Miller capacitor wired past the nulling resistor, in the schematic and the layout | the PH1 phase margin before the reset capacitor joins (stability_reset) |
-| bias_resistor_short | the bias resistor drawn at half its length, which doubles every OTA current and moves the model's noise terms | the active current at tt (active_current) |
+| sh_miller_half_side | the S/H OTA's Miller capacitor drawn at half its side, a quarter of its capacitance, which raises the model's S/H noise term | the S/H hold loop's phase margin (stability_hold) |
 | ready_one_clock_early | READY raised once the count reaches one less than the clamped COUNT | the self-checking Icarus bench (sequencer_bench) |
 | ready_not_held | the edge count runs on after READY and READY does not hold itself, so a COUNT raised after READY drops READY until the count reaches it | the self-checking Icarus bench (sequencer_bench) |
