@@ -311,6 +311,11 @@ The offset samples took 64 s each for 12.35 us, because the release and the firs
 Without KLU the transfer, trim, wake-up and core decks took 4 to 17 % more CPU than with it in attempt 1.
 The three attempts are in the README's CI time section.
 
+**KLU slowed the supply deck more than tenfold with the reset capacitor.**
+With the new core the supply deck at tt had run 18 CPU-minutes of its 40 us without finishing, against 4.4 for the whole deck before.
+The same deck cut to 8 us took 37 s of CPU without KLU and had not finished after 10 minutes with it (hand runs of the sign-off's deck).
+The supply and offset decks now use the default solver; the power-down deck, whose PD is never released, keeps KLU, and took 1.0 to 2.7 CPU-minutes a corner for its two temperatures in the clean-clone CI run of commit 8c3e537.
+
 **The PD pulse bench as one run held the sign-off at its end.**
 signoff starts the PD pulse bench after the benches of the locked rows, and as one run of 229.06 us (four pulses, READY's return judged after each) it took 12.3 to 13.3 CPU-minutes a corner and kept the clean-clone run of commit ecf8fed waiting for about 13 minutes at its end (2011 s in all, on an 8-core AMD EPYC host).
 Two runs of 135.31 us, 20 ns in PH1 and 50 ns in PH2 and then the other way round, gave no wrong outcome at tt and ss_cold, but the second stopped at ff_hot at the CLK rise 103.56 us into the record ('timestep too small' on node clk, hand run), so the bench stays one run.
@@ -381,7 +386,7 @@ The first replacement, the bias resistor drawn at half its length (bias_resistor
 It is now the S/H's Miller capacitor drawn at half its side (sh_miller_half_side, a quarter of 1.75 pF), which leaves the hold loop 55.5, 59.0 and 51.9 degrees at tt, ss_cold and ff_hot and raises the model's S/H term at ff_hot from 189 to 267 uV (-110.54 against -111.17 dBV/rtHz), in the stability bench of a few seconds (hand runs on a patched copy).
 
 **-112 dBV/rtHz at ff_hot was not reached.**
-The design reaches -111.12 dBV/rtHz at ff_hot, -112.74 at tt and -114.32 at ss_cold (noise bench on the schematic).
+The design reaches -111.12 dBV/rtHz at ff_hot, -112.74 at tt and -114.32 at ss_cold (noise bench on the schematic), and -111.17, -112.79 and -114.36 on the extracted core in the clean-clone CI run of commit 8c3e537.
 Each of four further steps bought 0.2 to 0.3 dB at ff_hot: 5.4 pF on IBIAS (-111.43), two 6.1 pF reset units (-111.30), a 3.2 pF PH2 Miller capacitor (-111.31), while a 2.1 kohm reset resistor gave nothing (-111.03).
 None was taken, because each adds area or slows a settling that is already close to its phase at ss_cold, and the tail current of 3 uA (from 2 uA) that the PH2 term needed already costs 1 uA of the force-feedback mode's margin.
 At ff_hot the PH1 term is 570 uV, the PH2 term 367 uV and the S/H 189 uV, and the mirror load (XM3, XM4) gives about a quarter of the PH1 term and 40 % of the PH2 term.

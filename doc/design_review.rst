@@ -125,7 +125,7 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - high
      - The model weights noise that is sampled once by min(4·sin²(πf·Ts/2), 1), which averages 0.5 over the aliases, so every term independent from sample to sample enters at half its power. The printed PH1 term of 633 uV is about 895 uV at tt.
      - Noise sampled once is weighted 1 at every alias. The CDS factor is kept for what two consecutive instants share, found device by device from the .noise spectra of every device, and for charge that integrates on a floating summing node between its reset and its sample (doc/model.rst). Weight 1 on everything would have read S1's dummy current and the S/H OTA's own 1/f noise as sampled once and failed the row (-104.6 dBV/rtHz at tt).
-     - noise bench at every corner in the clean-clone CI run of commit ecf8fed. On the old circuit the corrected terms were 896, 334 and 172 uV at tt, the old ones times about 1.41, with the density within 0.1 dB of the old one (hand runs, extracted core)
+     - noise bench at every corner in the clean-clone CI run of commit 8c3e537. On the old circuit the corrected terms were 896, 334 and 172 uV at tt, the old ones times about 1.41, with the density within 0.1 dB of the old one (hand runs, extracted core)
    * - R10
      - medium
      - The long spectrum record (``make model-spectrum``) synthesises its noise from the model's own folded density, so its agreement with the model cannot catch R9.
@@ -135,17 +135,17 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - high
      - The noise row kept 0.5 dB at ff_hot and both stretch rows missed at tt and ff_hot. The PH1 term is about 87 % of the power, and the 46 kohm nulling resistor is as large as a third of it.
      - An 8.1 pF reset capacitor joins the Miller loop about 1 us into PH1, through a delayed phase made in the core, after the fast loop has settled the plate step; its 5.2 kohm resistor and switch put the zero above the 0.35 to 0.64 MHz reset crossover. The OTA's tail rose from 2 to 3 uA with a 2.4 pF PH2 Miller capacitor for the PH2 term, and 3.2 pF on the bias mirror filters the bias block's noise. The noise bench prints the five largest devices of each phase.
-     - noise, noise_stretch and dynamic_range at every corner and the stability rows in both PH1 states, in the clean-clone CI run of commit ecf8fed (README). -112.79, -114.36 and -111.17 dBV/rtHz at tt, ss_cold and ff_hot in hand runs on the extracted core; the aim of -112 at ff_hot is missed by 0.8 dB and stays in signoff/pending. Active current 16.86 uA at tt (hand run), within the 17 uA that the force-feedback mode leaves.
+     - noise, noise_stretch and dynamic_range at every corner and the stability rows in both PH1 states, in the clean-clone CI run of commit 8c3e537: -112.79, -114.36 and -111.17 dBV/rtHz at tt, ss_cold and ff_hot, dynamic range 97.64 to 96.92 dB, active current 16.86 uA at tt, within the 17 uA that the force-feedback mode leaves. The aim of -112 at ff_hot is missed by 0.8 dB and stays in signoff/pending.
    * - R12
      - medium
      - CTR's only pin was on Metal3, 15 um inside the core's left edge, behind 13 Metal4 spines and 6 um from the early-phase pins, and the wire estimates gave CTR no wire.
      - CTR leaves the redrawn core on TopMetal2 over the CF array at the top edge, with every phase and plate pin on the bottom edge. The wire estimates give the parent's CTR route 30 fF, the assembly's budget, in every bench that places the core.
-     - extraction of the drawn core in the clean-clone CI run of commit ecf8fed: CTR has 0.154 fF to PH1E and 0.179 fF to PH1EB (S1's own gates) and none to PH1, PH1B, PH2 or PH2B (hand extraction of the same layout)
+     - extraction of the drawn core in the clean-clone CI run of commit 8c3e537: CTR has 0.154 fF to PH1E and 0.179 fF to PH1EB (S1's own gates) and none to PH1, PH1B, PH2 or PH2B (hand extraction of the same layout)
    * - R13
      - medium
      - The core script's spine-and-track router stretched each track to a spine on the cell edge (OUTCA 87 fF, V1 54 fF, D 51 fF), and the stability rows simulated the schematic OTA with no wire load.
      - The core is redrawn with no router: the input row sits over the cascodes, the output stage with its Miller capacitor and resistor, and each net is drawn by hand in named tracks. The stability rows run on the extraction: PH1 broken outside the core at OUTCA with S1 placed again outside it (Middlebrook), in both PH1 states (the reset capacitor's delayed phase held low, then high); PH2 closed, from its response to VP divided by its value at 100 Hz.
-     - stability rows at every corner in the clean-clone CI run of commit ecf8fed. Hand runs on the extraction: PH1 72.96, 78.18 and 67.86 degrees (the early state is the smaller at every corner), PH2 96.3, 96.9 and 95.6 degrees at tt, ss_cold and ff_hot. V1 now carries 34.5 fF, D 30.0 fF and D to V1 5.34 fF; OUTCA carries 93.5 fF, about 57 fF of it to VSS, part of which is the larger Miller capacitor's plate.
+     - stability rows at every corner in the clean-clone CI run of commit 8c3e537: PH1 72.96, 78.18 and 67.86 degrees (the early state is the smaller at every corner in hand runs), PH2 96.33, 96.87 and 95.62 degrees at tt, ss_cold and ff_hot. V1 now carries 34.5 fF, D 30.0 fF and D to V1 5.34 fF; OUTCA carries 93.5 fF, about 57 fF of it to VSS, part of which is the larger Miller capacitor's plate.
    * - R14
      - low
      - The common-centroid input pair was wired asymmetrically: X1 to TAIL 2.70 fF against X2 to TAIL 6.99 fF, and totals of 17.5 and 19.9 fF.
@@ -155,7 +155,7 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - low
      - The input pair had two substrate ties at its row ends and no ring, the cascode and load rows had no dummies, and S1's n-well sat 6.2 um from one half of the pair and 12 um from the other.
      - A substrate tie ring surrounds the pair and its dummies, the cascode and load rows have tied dummies at both ends, and S1's n-well is centred on the pair's axis, 3.03 um across and 4.41 um up from each A unit.
-     - DRC and LVS of the redrawn core (48 devices, 18 ports) in the clean-clone CI run of commit ecf8fed, with the layout fault cf_unit_flipped caught
+     - DRC and LVS of the redrawn core (48 devices, 18 ports) in the clean-clone CI run of commit 8c3e537, with the layout fault cf_unit_flipped caught
    * - R16
      - medium
      - The routed sequencer was not the one simulated: the transistor benches and the gate-level Icarus view used the 28-cell synthesis netlist, while the flow routed another netlist, and no check linked the two.
@@ -185,12 +185,12 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - high
      - CI took 50 to 63 minutes and 345 to 416 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes. The sequencer's cells held half the CPU of every whole-circuit run.
      - The offset and trim benches run the signal path with the sequencer left out and HOLD held low. The offset bench releases PD before the first CLK rise and reads the first conversion, and the trim bench reads its reference in the second. The PD pulse bench runs each width on its own and stops 1 us after its PH2 pulse. Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns, and KLU is kept where the operating point converges at every corner. The sequencer's flow maps for area and leaves its ports unbuffered (43 cells).
-     - the clean-clone ``.ci/run`` of commit d99f40d: 2112 s of wall time and 229.7 CPU-minutes on 8 cores, and of commit 3573f0d, which changes only a test file: 1931 s and 210.2 CPU-minutes, against 3782 s and 416 before. Still over the aim of 30 minutes and 200 CPU-minutes after three recorded attempts, so it stays in signoff/pending, and the README gives the table of each bench's CPU-minutes and the attempts
+     - the clean-clone ``.ci/run`` of commit d99f40d: 2112 s of wall time and 229.7 CPU-minutes on 8 cores, and of commit 3573f0d, which changes only a test file: 1931 s and 210.2 CPU-minutes, against 3782 s and 416 before. Still over the aim of 30 minutes and 200 CPU-minutes after three recorded attempts on that host. The clean-clone CI run of commit 8c3e537, with the reset capacitor, took 1862 s and 167.0 CPU-minutes on an 8-core AMD EPYC host, 1 minute over the wall-time aim, which signoff/pending lists (README, CI time)
    * - P1
      - high
      - PH1 settling was judged on CTR, but a residual there reaches OUT multiplied by Csum/CF (about 8.2) and depends on the sample before, so a larger PH1 capacitor could break the nonlinearity row.
      - The reset capacitor joins after the fast loop has settled the plate step, and its bottom plate floats in PH2 so that it joins again without a step. A first version that joined at the start of PH1 with its plate tied to VCM in PH2 left 0.21 to 0.43 mV of the sample before (doc/design_notes.rst). The core bench's project row reset_memory judges the residual at OUTCA, which the S/H passes to OUT with a gain of one: -350 fF read after +350 fF less the same level after itself, within 0.1 mV.
-     - reset_memory at every corner in the clean-clone CI run of commit ecf8fed: 0.026, 0.085 and 0.018 mV at tt, ss_cold and ff_hot in hand runs on the extraction, with core nonlinearity 0.0083, 0.0172 and 0.0091 %. On the schematic the same step left 7 to 32 uV at ss_cold; the extraction's larger figure is not explained and is listed in signoff/pending.
+     - reset_memory at every corner in the clean-clone CI run of commit 8c3e537: 0.026, 0.085 and 0.018 mV at tt, ss_cold and ff_hot, with core nonlinearity 0.0048, 0.0172 and 0.0086 % and whole-circuit nonlinearity 0.0046, 0.0277 and 0.0102 %. On the schematic the same step left 7 to 32 uV at ss_cold; the extraction's larger figure is not explained and is listed in signoff/pending.
    * - P2
      - high
      - The plan's noise table gave the printed terms times √2 while its text folded each with weight 1, and the choice halves or doubles the PH1 capacitor.
@@ -200,7 +200,7 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - medium
      - The PH1 term has a floor in S1's own kT/Csum (about 0.18 mV at OUT at ff_hot), a zero kept at the crossover keeps the nulling resistor's noise, and a six-fold capacitor of about 10 pF needs more than one MIM device.
      - The reset capacitor is two 52 um cap_cmim units (8.1 pF, with the 2.4 pF Miller capacitor 10.5 pF in PH1), and its nulling resistor is 5.2 kohm with its zero above the new crossover. The core grew from 11,359 to about 21,800 um².
-     - contributors printed by the noise bench: at ff_hot the reset branch's resistor is not among the five largest devices of the PH1 term, where the old nulling resistor was 11.8 %; S1's kT/Csum is 196 uV at ff_hot (printed ktc_s1_uv). Layout area in the clean-clone CI run of commit ecf8fed
+     - contributors printed by the noise bench: at ff_hot the reset branch's resistor is not among the five largest devices of the PH1 term, where the old nulling resistor was 11.8 %; S1's kT/Csum is 196 uV at ff_hot (printed ktc_s1_uv). Layout area in the clean-clone CI run of commit 8c3e537
    * - P4
      - medium
      - The plan's CI table summed to 220 CPU-minutes, left out the drawn-block configurations, and at the 6.6 to 6.8 busy cores of earlier runs 224 CPU-minutes is about 33 minutes.
@@ -210,19 +210,19 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - medium
      - No step of the self-checking sequencer bench raised COUNT, mid-count or after READY, and the check made right after a COUNT change ran in the same time step, so a counter that stops at 15 with a READY that does not hold itself passed all 2,592 checks.
      - The bench raises COUNT from 6 to 15 at rise 3 and again after READY at rise 8, and waits 2 ns before each check after a COUNT change. That RTL is planted as ready_not_held.
-     - sequencer_bench in the clean-clone CI run of commit ecf8fed; on a copy, ready_not_held gave 18 failures and ready_one_clock_early 166, against 0 on the RTL (2,786 checks)
+     - sequencer_bench in the clean-clone CI run of commit 8c3e537, with both faults caught; on a copy, ready_not_held gave 18 failures and ready_one_clock_early 166, against 0 on the RTL (2,786 checks)
    * - R23
      - medium
      - The PD pulse bench never judged READY's return after its PH2 pulses, while the row's text and the README said that it did.
      - One run of 229.06 us holds four pulses (20 ns in PH1 and PH2, 50 ns in PH1 and PH2), each after READY's rise and each followed by its whole count of 6, and judges READY's return within 0.3 us of the 6th rise after every pulse. A record no longer than before cannot hold that, because each pulse needs a count before and after it, so the one run is 14 % longer than the two of 100.2 us. The row's text and the README say exactly what is judged. CLK first rises at 2.001 us, because with round start times ngspice stopped at CLK rises at ff_hot.
-     - pd_pulse_reset at every corner in the clean-clone CI run of commit ecf8fed; 0 wrong outcomes at each corner in hand runs, with READY back 1 to 2 ns after the 6th rise after each pulse
+     - pd_pulse_reset at every corner in the clean-clone CI run of commit 8c3e537: 0 wrong outcomes at each corner, with READY back 1 to 2 ns after the 6th rise after each pulse in hand runs
    * - R24
      - low
      - The core bench read its -350 fF level in the first conversion after the release, which lay 0.17 mV off the line at ss_cold.
      - The first level is held and read in a later conversion, and the bench prints every level's residual. With the reset capacitor the second conversion after a release still read 0.6 mV off at ss_cold, so the core and trim benches now read their first level in the third.
-     - core_nonlinearity at every corner in the clean-clone CI run of commit ecf8fed, with residuals printed; 0.0172 % at ss_cold in a hand run, residuals from -0.025 to +0.039 mV
+     - core_nonlinearity at every corner in the clean-clone CI run of commit 8c3e537, with residuals printed: 0.0172 % at ss_cold, against 0.0764 % before
    * - R25
      - low
      - The CPU time of CI depends on the host by a factor of 2, and the README's table named no host.
      - .ci/run prints the processor and core count at its start and above the CPU table, whose heading names the host, and the README gives every CI time with its host's processor. The hosts of older runs were not recorded, and the README says so.
-     - the CPU table of the clean-clone CI run of commit ecf8fed, on an AMD EPYC host with 8 cores (README, CI time)
+     - the CPU table of the clean-clone CI run of commit 8c3e537, on an 8-core AMD EPYC host: 1862 s and 167.0 CPU-minutes, within 200 CPU-minutes and 1 minute over the 30-minute aim (README, CI time)

@@ -92,7 +92,7 @@ Each writes its decks into the run's folder, includes the corner's header and th
 Results
 -------
 
-The figures below come from ``signoff sim signoff/seacap.toml noise`` and ``model`` at each corner, with the code of the commit that adds this page, the core extracted and the other blocks on their schematics.
+The figures below come from the noise and model benches of ``signoff run`` in the clean-clone CI run of commit 8c3e537, on an 8-core AMD EPYC host, with the core extracted and the other blocks on their schematics.
 CPU is the figure cpu_s that each bench prints, the CPU time of the script and of its ngspice runs.
 
 .. list-table::
@@ -105,14 +105,14 @@ CPU is the figure cpu_s that each bench prints, the CPU time of the script and o
      - ff_hot
    * - noise (dBV/√Hz at 100 Hz)
      - at most −106, stretch −110
-     - −108.39
-     - −110.33
-     - −106.52
+     - −112.79
+     - −114.36
+     - −111.17
    * - PH1 reset, PH2, S/H hold (µV rms)
      -
-     - 633, 235, 122
-     - 502, 196, 114
-     - 790, 282, 132
+     - 461, 306, 173
+     - 378, 256, 161
+     - 565, 366, 189
    * - kT/C of S1, S2, S/H reset (µV rms at OUT)
      -
      - 163, 57, 64
@@ -120,47 +120,46 @@ CPU is the figure cpu_s that each bench prints, the CPU time of the script and o
      - 196, 66, 75
    * - model sensitivity (mV/fF)
      -
-     - 0.70560
-     - 0.64239
-     - 0.78248
+     - 0.70583
+     - 0.64258
+     - 0.78276
    * - transistor sensitivity (mV/fF), three levels
      -
-     - 0.70485
-     - 0.63744
-     - 0.78212
+     - 0.70486
+     - 0.63893
+     - 0.78233
    * - model_agreement (%)
      - at most 2
-     - 0.106
-     - 0.776
-     - 0.047
+     - 0.138
+     - 0.571
+     - 0.055
    * - dynamic_range (dB), stretch
      - at least 94
-     - 93.23
-     - 94.36
-     - 92.26
+     - 97.64
+     - 98.39
+     - 96.92
    * - S1 injection offset at OUT (mV)
      -
-     - 0.65
-     - 0.17
-     - 1.71
+     - 0.37
+     - 0.06
+     - 1.05
    * - CPU of the noise bench (s)
      -
-     - 9 to 12
-     - 10
-     - 10
+     - 7.9
+     - 7.4
+     - 10.4
    * - CPU of the model bench (s)
      -
-     - 159
-     - 192
-     - 145
+     - 116
+     - 129
+     - 108
 
-The clean-clone CI run of commit 788b2ab gave the same figures at every corner, in model and noise CPU times of 135 to 195 s and 11 to 13 s.
-
-The noise row is met at every corner, with 0.5 dB of margin at ff_hot, where the OTA's unity-gain noise frozen in PH1 is largest.
-The stretch rows noise_stretch and dynamic_range are met only at ss_cold.
-The PH1 reset term dominates at every corner, as the plan's noise budget foresaw (about 0.5 mV), so a larger Miller capacitor switched in during PH1 alone is the lever for the stretch rows.
-The three-level transistor transfer at ss_cold gives 0.4 % less than the 0.6402 mV/fF of the nine-level transfer bench, which the model meets within 0.34 %. The cause of that difference has not been examined.
-The charge amplifier's open-loop gain in the gain deck falls to 79.6 dB within 0.27 to 0.83 V at ff_hot, and stays above 85 dB at tt and 87 dB at ss_cold.
+The noise row is met at every corner with 5.2 dB of margin at ff_hot, and both stretch rows are met at every corner.
+At ff_hot the PH1 term is 65 % of the power, the PH2 term 27 % and the S/H 7 %.
+The bias block's output PMOS (xbias.xpb) is the largest single device of the PH1 term (11.3 % at ff_hot) and of the S/H term (16.5 %); the mirror load of the charge amplifier's OTA, drawn as four units, gives 28 % of the PH1 term and 38 % of the PH2 term, and the largest input unit 6.9 % of the PH2 term.
+The same circuit before the reset capacitor gave 896, 334 and 172 µV at tt and 1119, 402 and 189 µV at ff_hot with the corrected model (hand runs, extracted core), so the reset capacitor halves the PH1 term.
+The three-level transistor transfer at ss_cold gives 0.6389 mV/fF, 0.15 % below the 0.6399 mV/fF of the nine-level transfer bench, which the model meets within 0.42 %.
+The charge amplifier's open-loop gain in the gain deck falls to 79.9 dB within 0.27 to 0.83 V at ff_hot (79.6 dB before the reset capacitor), and stays above 85.7 dB at tt and 87.6 dB at ss_cold.
 
 Long records
 ------------
@@ -173,7 +172,7 @@ It writes doc/plots/noise_spectrum.png.
    :header-rows: 1
 
    * - Record
-     - Result at tt, schematic blocks, hand run of commit ecf8fed
+     - Result at tt, schematic blocks, hand run of commit ecf8fed (the circuit of commit 8c3e537)
    * - make model-transfer
      - 0.70993 mV/fF, nonlinearity 0.0014 % of full scale, S1 offset 0.81 mV, gain spread 0.035 % (1σ), trim LSB spread 0.019 fF (1σ)
    * - make model-spectrum

@@ -24,42 +24,42 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit d99f40d with an empty HOME, on 8 cores.
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 8c3e537 with an empty HOME, on an 8-core AMD EPYC host.
 Both configurations ended SIGNOFF PASS, and every planted fault was caught.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same figures, generated from that run's folders.
 In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
 The whole-circuit rows simulate every analog block as transistors together with the routed sequencer as the kit's cell netlists.
 The offset and trim rows simulate the signal path, every analog block as transistors with the sequencer left out and HOLD held low, which it is once the wake-up is over.
-The stability rows simulate each OTA with its switches as transistors and its own bias block, the start-up row the bias alone, and the PD pulse row the clock generator, the sequencer and the bias.
+The stability rows simulate the charge amplifier's loops on the extracted core and the S/H's on its schematic, each with its own bias block, the start-up row the bias alone, and the PD pulse row the clock generator, the sequencer and the bias.
 The noise figure is an estimate from transistor .noise spectra folded by the readout model, because ngspice has no periodic noise analysis (doc/model.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7049 | | | extracted | met |
-| sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7049 | 0.6402 | 0.7821 | extracted | met |
-| nonlinearity (% of full scale) | at most 0.2 | 0.0032 | 0.0246 | 0.0097 | extracted | met |
-| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.339 | | | signal path, extracted | met |
-| active_current (uA) | at most 20 at tt | 15.71 | | | extracted | met |
-| powerdown_current (nA), at -20 / 85 C | at most 300 | 0.24 / 11.0 | 0.041 / 2.22 | 1.65 / 65.0 | extracted | met |
+| sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7049 | 0.6399 | 0.7824 | extracted | met |
+| nonlinearity (% of full scale) | at most 0.2 | 0.0046 | 0.0277 | 0.0102 | extracted | met |
+| offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.222 | | | signal path, extracted | met |
+| active_current (uA) | at most 20 at tt | 16.86 | | | extracted | met |
+| powerdown_current (nA), at -20 / 85 C | at most 300 | 0.49 / 13.6 | 0.16 / 2.83 | 1.87 / 74.9 | extracted | met |
 | wakeup (us) | at most 100 | 26.82 | 26.82 | 26.82 | extracted | met |
-| trim_unit (fF), largest carry step | at most 2 | 1.076 | 1.177 | 0.982 | signal path, extracted | met |
+| trim_unit (fF), largest carry step | at most 2 | 1.084 | 1.193 | 0.985 | signal path, extracted | met |
 | trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | signal path, extracted | met |
-| stability_reset (deg) | at least 60 | 70.46 | 71.76 | 65.90 | schematic | met |
-| stability_transfer (deg) | at least 60 | 93.09 | 92.53 | 92.76 | schematic | met |
+| stability_reset (deg), smaller of the two PH1 states | at least 60 | 72.96 | 78.18 | 67.86 | extracted | met |
+| stability_transfer (deg) | at least 60 | 96.33 | 96.87 | 95.62 | extracted | met |
 | stability_hold (deg) | at least 60 | 84.84 | 85.62 | 83.70 | schematic | met |
 | bias_startup (us) | at most 20 | 0.39 | 0.56 | 0.31 | schematic | met |
-| core_nonlinearity (%), the core alone | at most 0.2 | 0.0043 | 0.0764 | 0.0082 | extracted | met |
-| noise (dBV/rtHz at 100 Hz) | at most -106 | -108.39 | -110.33 | -106.52 | model, from .noise of the extracted core | met |
-| noise_stretch (dBV/rtHz), stretch | at most -110 | -108.39 | -110.33 | -106.52 | model | missed at tt and ff_hot |
-| model_agreement (%) | at most 2 | 0.106 | 0.776 | 0.047 | model against a three-level transistor transfer, extracted | met |
-| dynamic_range (dB), stretch | at least 94 | 93.23 | 94.36 | 92.26 | model | missed at tt and ff_hot |
+| core_nonlinearity (%), the core alone | at most 0.2 | 0.0048 | 0.0172 | 0.0086 | extracted | met |
+| noise (dBV/rtHz at 100 Hz) | at most -106 | -112.79 | -114.36 | -111.17 | model, from .noise of the extracted core | met |
+| noise_stretch (dBV/rtHz), stretch | at most -110 | -112.79 | -114.36 | -111.17 | model | met |
+| model_agreement (%) | at most 2 | 0.138 | 0.571 | 0.055 | model against a three-level transistor transfer, extracted | met |
+| dynamic_range (dB), stretch | at least 94 | 97.64 | 98.39 | 96.92 | model | met |
 | sequencer_bench (failures) | 0 | 0 | | | RTL, gates and routed Verilog in Icarus | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | RTL, gates and routed Verilog in Icarus | met |
 | flow_routing (violations), router and KLayout DRC | 0 | 0 | | | OpenROAD flow | met |
 | flow_setup (ns), worst of slow and fast with 5 % derate | at least 0 | 3905.253 | | | OpenROAD flow | met |
 | flow_hold (ns), worst of slow and fast with 5 % derate | at least 0 | 0.216 | | | OpenROAD flow | met |
 
-The project adds rows of its own in signoff/seacap.toml, from the reviews of the plan and of the landed circuit:
+The project adds rows of its own in signoff/seacap.toml and signoff/seacap_ca.toml, from the reviews of the plan and of the landed circuit:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -68,23 +68,25 @@ The project adds rows of its own in signoff/seacap.toml, from the reviews of the
 | wakeup_ready_falls (falls of READY after it rose) | 0 | 0 | 0 | 0 | extracted | met |
 | wakeup_ready_settled (held samples after READY more than 2 mV from the settled value) | 0 | 0 | 0 | 0 | extracted | met |
 | trim_monotonic (carry steps that do not move with the code, both signs) | 0 | 0 | 0 | 0 | signal path, extracted | met |
-| pd_pulse_reset (wrong outcomes after PD pulses of 20 and 50 ns, one run each, in PH1 and PH2) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, routed sequencer | met |
+| pd_pulse_reset (wrong outcomes after four PD pulses in one run, 20 and 50 ns each in PH1 and in PH2, READY's return judged after every pulse) | 0 | 0 | 0 | 0 | schematic, routed sequencer | met |
+| reset_memory (mV), the core alone: OUTCA at -350 fF after +350 fF less the same level after itself | -0.1 to 0.1 | 0.026 | 0.085 | 0.018 | extracted | met |
 
-The core_nonlinearity row comes from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (33 devices, 18 ports) and caught its planted layout fault.
-The extracted core lowers the sensitivity at tt from 0.7092 mV/fF (every block on the schematic, `make curve` on commit 0e6d3a5) to 0.7049 mV/fF, because the 6 fF that the layout puts between CTR and F lies in parallel with CF.
+The core_nonlinearity and reset_memory rows come from signoff/seacap_ca.toml, whose run also passed the kit's DRC deck and the LVS match of the drawn core (48 devices, 18 ports) and caught its planted layout fault.
+The noise rows now keep 5.2 dB on the specification's -106 dBV/rtHz at ff_hot, where the OTA's noise frozen on the summing node is largest, and both stretch rows are met at every corner.
+The reset capacitor lowers the noise that the end of the reset freezes from 1119 to 565 uV at ff_hot (the model's PH1 term, hand runs of the old and new core, extracted), and the new model folds each device's spectrum by what its sampling instants share (doc/model.rst).
+The active current rose from 15.71 to 16.86 uA with the 3 uA tail that the PH2 term needs and the reset capacitor's delay, within the 17 uA that leaves room for the force-feedback mode's 3 uA.
 The wake-up figure is the same at every corner because the first held sample after the two clocks of HOLD is already within 2 mV of the settled output, so the figure is set by HOLD and the read moment.
 READY rises 46.4 µs after PD release with COUNT = 6, so every sample that it marks valid is settled.
 The offset is small because CDS removes the OTA offset in the charge amplifier, the flip-around S/H removes its own, and the S1 dummy takes most of the injected charge.
-The noise row keeps 0.5 dB of margin at ff_hot, where the OTA's noise frozen on the summing node when S1 opens is largest, and the two stretch rows are met only at ss_cold (doc/model.rst).
 The PD pulse bench puts 0.01 fF from every node to ground, without which ngspice stopped at ss_cold (doc/design_notes.rst).
 
-No row of the specification is open. [signoff/pending](signoff/pending), which CI prints, holds a key for each block whose limits file waits for its layout (seacap_sh, seacap_trim and seacap_bias), which no run judges yet.
-It also lists the missed stretch rows, the CI time that is still over its aim, the global density rules left out of the sequencer's DRC, and two observations that no row judges.
+No row of the specification is open. [signoff/pending](signoff/pending), which CI prints, holds a key for each block whose limits file waits for its layout (seacap_sh, seacap_trim, seacap_bias and seacap_clkgen) and for the macro (seacap_top), which no run judges yet.
+It also lists the aims of the noise work that were not reached (-112 dBV/rtHz at ff_hot, and a PD pulse record no longer than before), the CI wall time over its aim, the global density rules left out of the sequencer's DRC, and two observations that no row judges.
 Each run's own record is build/signoff/NAME/spec/table.md, with one value for each corner in values.csv beside it.
 
-![Transfer curve at tt](doc/plots/transfer_tt.png)
+![Transfer curve at each corner](doc/plots/transfer.png)
 
-The plot comes from `make curve` on commit 4fc3e13 (the transfer bench at tt through `signoff sim`, with the core extracted): 0.7049 mV/fF and 0.0031 % of full scale.
+The plot comes from `make plots` on the folders of the clean-clone CI run of commit 8c3e537 (the transfer bench at each corner, whole circuit with the core extracted): 0.7049, 0.6399 and 0.7824 mV/fF and at most 0.028 % of full scale off the line.
 
 ## Charge-amplifier core layout
 
@@ -133,7 +135,7 @@ Read OUT just before CLK falls. OUT starts each hold from VCM and returns to VCM
 | seacap_clkgen | circuits/seacap_clkgen.sp | non-overlap generator with RC delays and early phases, PD parking, VDDL header and discharge, sequencer reset restarted by PD, READY clamp |
 | seacap_bias | circuits/seacap_bias.sp | constant-gm beta multiplier with an rppd resistor, start-up and power-down switches |
 | seacap_seq | rtl/seacap_seq.sv | wake-up sequencer, placed and routed by the kit's stock OpenROAD flow (43 cells, 6 flip-flops, 354 MOSFETs) and simulated from its routed netlist; HOLD keeps PH1 for two clocks |
-| seacap_top | circuits/seacap_top.sp | top level, included by the benches; estimated wire loads of the nets outside the core are in circuits/seacap_wires.sp |
+| seacap_top | circuits/seacap_top.sp | top level, included by the benches; estimated wire loads of the nets outside the core, CTR's route among them at the assembly's 30 fF, are in circuits/seacap_wires.sp |
 
 Every device carries its gm/ID, L and the budget it serves in a comment beside it.
 The gm/ID tables that these sizes come from are built by `make gmid` (build/gmid/gmid_CORNER.csv).
@@ -147,7 +149,7 @@ Every Python package that the specification names (numpy, scipy, matplotlib, gds
 
 Run the main job, the ΔC-to-output transfer curve of the whole circuit at tt.
 It runs `signoff sim signoff/seacap.toml transfer --corner tt`, so the charge-amplifier core is simulated from its extraction, and it builds the layout first if build/gds/seacap_ca.gds is missing.
-The transient takes about 14 minutes (13.7 CPU-minutes of ngspice at tt in the clean-clone run of commit d99f40d, while other runs shared the machine).
+The transient takes about 10 minutes on the 8-core AMD EPYC host of the CI time section (10.2 CPU-minutes of ngspice at tt in the clean-clone run of commit 8c3e537, while other runs shared the machine), and about twice that on a slower host.
 ngspice prints nothing while it runs under signoff, so every 30 s the job prints the elapsed minutes, the CPU-minutes of ngspice against the expected total, and the simulated time that this suggests.
 At the end it prints signoff's rows, a table of OUT at each ΔC level with its fit and residual, the sensitivity and the nonlinearity, and draws doc/plots/transfer_tt.png from the run folder build/signoff/seacap.sim.transfer/spec/transfer/tt:
 
@@ -187,51 +189,55 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 3573f0d, the last one, ran on 8 cores with an empty HOME and took 1931 s of wall time (32 minutes) and 210.2 CPU-minutes of user time in all its processes, with 1.5 minutes of system time besides.
-That is still over the aim of 30 minutes and 200 CPU-minutes, and is listed as such in signoff/pending.
-Both configurations ended SIGNOFF PASS with every figure equal to the run of d99f40d, since 3573f0d changes only a test file.
-signoff/seacap.toml took 1708 s and 192.9 CPU-minutes, signoff/seacap_ca.toml 406 s and 13.7 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
-The clean-clone run of d99f40d took 2112 s and 229.7 CPU-minutes, while hand runs shared the machine.
-A 2-core machine would need about 1 hour 50 minutes, close to the 120-minute CI limit.
-The clean-clone run of commit 788b2ab, before this work, took 3782 s and 416 CPU-minutes.
+Every CI time below names the processor of the host that ran it, which `.ci/run` prints at its start and above its CPU table, because the same tree takes about twice the CPU on one host as on another.
+The budget of 200 CPU-minutes and 30 minutes on 8 cores is judged on the host that ran each run.
 
-`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 3573f0d.
-Runs of a swept row (the power-down temperatures, the PD pulse widths) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
+The clean-clone `.ci/run` of commit 8c3e537 ran on an 8-core AMD EPYC host with an empty HOME and took 1862 s of wall time (31.0 minutes) and 167.0 CPU-minutes of user time in all its processes, with 1.0 minute of system time besides.
+That is within the 200 CPU-minutes but 1 minute over the 30-minute aim, which signoff/pending lists.
+signoff/seacap.toml took 1652 s and 149.8 CPU-minutes, signoff/seacap_ca.toml 408 s and 13.9 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
+On a 2-core machine of the same speed the run would need about 85 minutes.
+The clean-clone run of commit ecf8fed, with the same circuit and the short bias resistor as a planted fault, took 2011 s and 158.6 CPU-minutes on the same host; that fault reran the whole-circuit supply bench at the end of the sign-off for about 4 minutes.
+
+Earlier runs, before the reset capacitor:
+
+| Commit | Host | Wall time | CPU-minutes (user) |
+|---|---|---|---|
+| 6be324c | 8-core AMD EPYC | 1007 s | 107 |
+| 3573f0d | not recorded | 1931 s | 210.2 |
+| d99f40d | not recorded, with hand runs sharing the machine | 2112 s | 229.7 |
+| 788b2ab | not recorded | 3782 s | 416 |
+
+The tree of 6be324c equals that of 3573f0d apart from the README, so the two rows show the factor of 2 between hosts.
+The new circuit costs more CPU on the same host: the offset bench reads the second conversion without KLU, because with the reset capacitor's delayed phase KLU made the supply deck more than ten times slower (8 µs took 37 s of CPU without it and had not finished after 10 minutes with it, hand runs), and the decks that hold the core run slower (the core bench at ss_cold took 2.0 CPU-minutes for 78.7 µs of the old core in a hand run, and 5.0 for 102.2 µs in this run, while other runs shared the machine).
+
+`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 8c3e537.
+Runs of a swept row (the power-down temperatures) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
 Each figure can be up to 1 s short a run, because the watcher reads /proc once a second.
 
 | Configuration | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|---|
-| seacap | pdpulse | 17.9 (2 runs) | 17.0 (2 runs) | 16.6 (2 runs) | 51.5 |
-| seacap | transfer | 12.8 | 16.1 | 12.5 | 41.5 |
-| seacap | offset | 29.4 (30 runs) | | | 29.4 |
-| seacap | wakeup | 8.4 | 9.4 | 7.9 | 25.7 |
-| seacap | trim | 7.1 | 8.8 | 7.8 | 23.7 |
-| seacap | model | 2.3 (7 runs) | 2.5 (7 runs) | 2.2 (7 runs) | 7.0 |
-| seacap | powerdown | 2.2 (2 runs) | 2.1 (2 runs) | 1.6 (2 runs) | 5.9 |
-| seacap | supply | 4.4 | | | 4.4 |
-| seacap | noise | 0.1 (3 runs) | 0.1 (4 runs) | 0.1 (3 runs) | 0.2 |
-| seacap | stability | 0.1 | 0.1 | 0.1 | 0.2 |
-| seacap | startup | 0.0 | 0.1 | 0.0 | 0.1 |
-| seacap | all benches | 84.7 | 56.1 | 48.8 | 189.5 |
-| seacap_ca | core | 4.3 | 4.6 | 4.2 | 13.1 |
-| other ngspice | | | | | 0.5 |
-| all | | 89.0 | 60.7 | 53.0 | 203.2 |
+| seacap | pdpulse | 11.5 | 11.5 | 10.8 | 33.8 |
+| seacap | offset | 30.8 (30 runs) | | | 30.8 |
+| seacap | transfer | 10.2 | 10.7 | 9.6 | 30.5 |
+| seacap | wakeup | 6.6 | 6.2 | 5.6 | 18.4 |
+| seacap | trim | 5.7 | 6.4 | 5.4 | 17.5 |
+| seacap | powerdown | 2.7 (2 runs) | 2.3 (2 runs) | 1.3 (2 runs) | 6.2 |
+| seacap | model | 1.8 (6 runs) | 2.1 (6 runs) | 1.7 (7 runs) | 5.6 |
+| seacap | supply | 3.6 | | | 3.6 |
+| seacap | stability | 0.1 | 0.1 | 0.1 | 0.4 |
+| seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.1 (3 runs) | 0.3 |
+| seacap | startup | 0.0 | 0.0 | 0.0 | 0.1 |
+| seacap | all benches | 73.2 | 39.5 | 34.5 | 147.3 |
+| seacap_ca | core | 4.3 | 5.0 | 4.2 | 13.5 |
+| other ngspice | | | | | 0.7 |
+| all | | 77.6 | 44.5 | 38.7 | 161.5 |
 
 The "other ngspice" row holds the planted faults' reruns, whose folders (build/signoff/seacap/faults/) lie outside the spec folders that the table sorts.
 The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the build and the tests.
 
-In the run of d99f40d a whole-circuit run cost 8.2 to 8.4 s of CPU a simulated microsecond (transfer, wake-up), the PD pulse bench 5.9 s with only the bias, the clock generator and the sequencer, and the signal path without the sequencer 3.5 to 5.2 s (trim, offset), each about a tenth less in the run of 3573f0d.
-The routed sequencer's 354 MOSFETs cost about as much as all the analog blocks together.
-Three recorded attempts have not met the aim (doc/design_notes.rst, Sign-off run time):
-
-| Attempt | What changed | CPU-minutes | Wall time |
-|---|---|---|---|
-| 1, `.ci/run` in the working tree | offset and trim without the sequencer, the offset read in the second conversion, KLU and a 10 ns cap in every deck; the PD pulse runs took an old deck and were stopped by hand, and ss_cold stopped at 48.5 us | 196, without a complete PD pulse bench | 2100 s |
-| 2, bench trials | a 20 ns cap stopped all six PD pulse runs at 78.625 us, and `.option delmin` did not carry them past; KLU left the transfer, trim, wake-up and core decks, whose operating point failed with it at ss_cold | | |
-| 3, the clean-clone run of d99f40d | the offset read in the first conversion after an early release, the PD pulse bench one width a run with KLU and a 10 ns cap, stopping before the CLK rise where ff_hot had stopped | 229.7 | 2112 s |
-| the same, clean-clone run of 3573f0d | a test file only; no other run shared the machine | 210.2 | 1931 s |
-
-The step cap is the lever that is left: a 20 ns cap ran an offset sample about 20 % faster, but ngspice stops at CLK edges with longer caps, each time asking for a step near 1e-20 s.
+signoff starts the PD pulse bench after the benches of the locked rows, so its one run of 229.06 µs (four pulses, READY's return judged after each) runs alone for the last 11 minutes of the sign-off.
+Two runs of 135.31 µs would end the sign-off about 5 minutes earlier for 18 % more CPU, but one of them stopped at a CLK rise at ff_hot (doc/design_notes.rst, Sign-off run time).
+A step cap above 10 ns would cut every run, but ngspice stops at CLK edges with longer caps, each time asking for a step near 1e-20 s.
 `make bench-times` still gives the wall minutes of each run from the modification times of its files (seacap/benchtime.py).
 
 ## Benches
@@ -245,7 +251,7 @@ The sensor is two 2.63 pF plates with 1.32 pF of back capacitance each, with ΔC
 Each whole-circuit bench sets COUNT: 8, or 6 in the wake-up bench.
 PD is released 1 µs into each run, or 0.1 µs in the offset bench. With the sequencer, HOLD keeps PH1 for the first two clocks.
 Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns.
-The offset, supply, power-down and PD pulse decks also use ngspice's KLU solver, whose operating point converges at every corner that they run; with KLU the operating point of the transfer, trim, wake-up and core decks failed at ss_cold, so those decks use the default solver (doc/design_notes.rst, Sign-off run time).
+The power-down and PD pulse decks also use ngspice's KLU solver. With KLU the operating point of the transfer, trim, wake-up and core decks failed at ss_cold, and with the reset capacitor KLU made the supply deck more than ten times slower, so the other decks use the default solver (doc/design_notes.rst, Sign-off run time).
 
 | Bench | What it measures |
 |---|---|
