@@ -126,10 +126,13 @@ def main(argv=None):
     results = []
     failed = False
     for name, conditions, process, log_path in runs:
+        # wait for the run before its log is read, or the log is cut short
+        code = process.wait() if process else None
         if not log_path.is_file():
             raise CrossingError(f"{log_path} is missing")
         log = log_path.read_text()
-        code = process.wait() if process else exit_code(log)
+        if code is None:
+            code = exit_code(log)
         rows = rows_of(log)
         problems = problems_of(code, log, rows)
         failed |= bool(problems) or any(not verdict.startswith("met") for _, verdict, _ in rows)

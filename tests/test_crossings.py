@@ -41,3 +41,25 @@ def test_exit_code_of_a_saved_log():
     assert crossings.exit_code(LOG) == 1
     assert crossings.exit_code("row stability_reset, met: 74.4 deg (at least 60) at ss_cold temp=85.0\n") == 0
     assert crossings.exit_code("no rows here\n") == 1
+
+
+def test_the_log_is_read_after_the_run_ends(tmp_path, monkeypatch):
+    print("crossings: a log that is written only when its run ends", flush=True)
+    done = "row stability_reset, met: 74.4 deg (at least 60) at ss_cold temp=85.0\n"
+
+    class LateRun:
+        def __init__(self, path):
+            self.path = path
+
+        def wait(self):
+            self.path.write_text(done)
+            return 0
+
+    log = tmp_path / "ss_hot.log"
+    log.write_text("")
+    monkeypatch.setattr(crossings, "CROSSINGS", [("ss_hot", "ss_cold", "temp=85", "ss, 1.08 V, 85 C")])
+    monkeypatch.setattr(crossings, "start_crossing", lambda name, corner, setting, cores: (LateRun(log), log))
+    table = tmp_path / "crossings.rst"
+    assert crossings.main(["--out", str(table)]) == 0
+    assert "     - stability_reset" in table.read_text()
+    assert "no row was judged" not in table.read_text()
