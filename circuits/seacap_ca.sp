@@ -10,7 +10,7 @@ XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=14.25u l=8u ng=19 as=2.82p ad=2.82p ps=22.5
 
 * bias filter
 * The 20-fold sink mirror carries the bias block's noise to OUT, where the slow reset loop no longer
-* rejects it, so the mirror gate is filtered at about 250 kHz by 1/gm of XM8. A series resistor
+* rejects it, so the mirror gate is filtered at about 200 kHz by 1/gm of XM8. A series resistor
 * filtered more but held the gate's charge from one sample to the next.
 XCB IBIAS VSS cap_cmim w=46u l=46u ; 3.2 pF, bias noise
 
@@ -60,13 +60,13 @@ XIN PH1D DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd
 XIP PH1D DB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, L min
 
 * capacitor and its nulling resistor
-XRZR V1 NR VSS rppd w=0.5u l=10u b=0 ; 5.2 kOhm at tt, with the switch zero above the 0.35 MHz reset crossover, 5 % of the noise
+XRZR V1 NR VSS rppd w=0.5u l=10u b=0 ; 5.2 kOhm at tt, with the switch zero above the 0.35 MHz reset crossover
 XCR1 NR NS cap_cmim w=52u l=52u ; 4.06 pF, reset noise
 XCR2 NR NS cap_cmim w=52u l=52u ; 4.06 pF, reset noise
 
 * switch to OUT, CMOS over 0.27 to 0.83 V
-XSN NS PH1D OUT VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L 0.5u, 7 kOhm with XSP at ss_cold
-XSP NS DB OUT VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; L 0.5u, 7 kOhm with XSN at ss_cold
+XSN NS PH1D OUT VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L 0.5u, at most 6.2 kOhm with XSP at ss_cold
+XSP NS DB OUT VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; L 0.5u, at most 6.2 kOhm with XSN at ss_cold
 
 * bottom plate tie in power-down
 * Tie the bottom plate to VDD, where V1 sits in power-down, so the capacitor wakes up empty

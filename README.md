@@ -95,13 +95,13 @@ The plot comes from `make plots` on the folders of the clean-clone CI run of com
 `make layout` draws the core (layout/seacap_ca.py) from the kit's PCells into build/gds/seacap_ca.gds, and `make layout-plot` draws the picture above.
 The script places each row of devices and draws every net by hand, in named tracks, with no router.
 The input pair is common-centroid (A B B A) inside a substrate tie ring with a dummy at each end, and sits directly over its cascodes, so each input drain runs straight to the cascode source that it feeds.
-Its tracks run in the order X1, TAIL, X2 with equal lengths, which leaves X1 and X2 with 2.28 and 2.45 fF to TAIL and 0.26 and 0.30 fF to CTR and VCM (extraction of the final layout).
+Its tracks run in the order X1, TAIL, X2 with equal lengths, which leaves X1 and X2 with 2.28 and 2.45 fF to TAIL and 0.26 and 0.30 fF to CTR and VCM (hand extraction of the layout that the CI run of commit 8c3e537 drew).
 The cascode and load rows are interdigitated (A B B A) with tied dummies at both ends, and S1's n-well is centred on the pair's axis.
 The output stage, its 2.4 pF Miller capacitor and the 46 kΩ nulling resistor sit together at the end of the load row. The two 4.06 pF reset capacitor units, their nulling resistor and switch sit beside them, and the delay that makes the reset capacitor's phase (a folded 2.9 MΩ rhigh resistor, 0.5 pF and its gate) lies on the bottom edge.
 The four CF units form a symmetric 2 × 2 array: every top plate joins a central TopMetal1 bar on CTR and every bottom plate an outer Metal5 frame on F.
 CTR leaves the core on TopMetal2 over the CF array at the top edge, while every other pin, the phase and plate pins among them, lies on the bottom edge.
-The CTR drop crosses no phase track: the extraction gives CTR 0.154 fF to PH1E and 0.179 fF to PH1EB, both at S1's own gates, and none to PH1, PH1B, PH2 or PH2B.
-The core holds 48 devices in 176.9 × 123.1 µm (21,778 µm²), and passes the kit's DRC deck and the LVS match in the sign-off.
+The CTR drop crosses no phase track: the same extraction gives CTR 0.154 fF to PH1E and 0.179 fF to PH1EB, both at S1's own gates, and none to PH1, PH1B, PH2 or PH2B.
+The core holds 48 devices in 176.9 × 123.1 µm (21,778 µm²), and passes the kit's DRC deck and the LVS match (48 devices and 18 ports) in the clean-clone CI run of commit 8c3e537.
 
 ## Ports
 
