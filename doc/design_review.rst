@@ -185,7 +185,7 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - high
      - CI took 50 to 63 minutes and 345 to 416 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes. The sequencer's cells held half the CPU of every whole-circuit run.
      - The offset and trim benches run the signal path with the sequencer left out and HOLD held low. The offset bench releases PD before the first CLK rise and reads the first conversion, and the trim bench reads its reference in the second. The PD pulse bench runs each width on its own and stops 1 us after its PH2 pulse. Every whole-circuit, signal-path and core deck and the PD pulse deck steps at most 10 ns, and KLU is kept where the operating point converges at every corner. The sequencer's flow maps for area and leaves its ports unbuffered (43 cells).
-     - the clean-clone ``.ci/run`` of commit d99f40d: 2112 s of wall time and 229.7 CPU-minutes on 8 cores, and of commit 3573f0d, which changes only a test file: 1931 s and 210.2 CPU-minutes, against 3782 s and 416 before. Still over the aim of 30 minutes and 200 CPU-minutes after three recorded attempts on that host. The clean-clone CI run of commit 8c3e537, with the reset capacitor, took 1862 s and 167.0 CPU-minutes on an 8-core AMD EPYC host, 1 minute over the wall-time aim, which signoff/pending lists (README, CI time)
+     - the clean-clone ``.ci/run`` of commit d99f40d: 2112 s of wall time and 229.7 CPU-minutes on 8 cores, and of commit 3573f0d, which changes only a test file: 1931 s and 210.2 CPU-minutes, against 3782 s and 416 before. Still over the aim of 30 minutes and 200 CPU-minutes after three recorded attempts on that host. With the reset capacitor, the clean-clone CI runs of commits 8c3e537 and 6d7b460 took 1862 s and 167.0 CPU-minutes, then 1765 s and 158.5 CPU-minutes, on an 8-core AMD EPYC host (README, CI time)
    * - P1
      - high
      - PH1 settling was judged on CTR, but a residual there reaches OUT multiplied by Csum/CF (about 8.2) and depends on the sample before, so a larger PH1 capacitor could break the nonlinearity row.
@@ -225,4 +225,4 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - low
      - The CPU time of CI depends on the host by a factor of 2, and the README's table named no host.
      - .ci/run prints the processor and core count at its start and above the CPU table, whose heading names the host, and the README gives every CI time with its host's processor. The hosts of older runs were not recorded, and the README says so.
-     - the CPU table of the clean-clone CI run of commit 8c3e537, on an 8-core AMD EPYC host: 1862 s and 167.0 CPU-minutes, within 200 CPU-minutes and 1 minute over the 30-minute aim (README, CI time)
+     - the CPU tables of the clean-clone CI runs of commits 8c3e537 and 6d7b460, on an 8-core AMD EPYC host: 1862 s and 167.0 CPU-minutes, then 1765 s and 158.5 CPU-minutes, within the aim of 200 CPU-minutes and, in the second run, of 30 minutes (README, CI time)

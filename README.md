@@ -24,7 +24,7 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 8c3e537 with an empty HOME, on an 8-core AMD EPYC host.
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 8c3e537 with an empty HOME, on an 8-core AMD EPYC host; the run of commit 6d7b460 gave every figure again unchanged.
 Both configurations ended SIGNOFF PASS, and every planted fault was caught.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same figures, generated from that run's folders.
 In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
@@ -81,7 +81,7 @@ The offset is small because CDS removes the OTA offset in the charge amplifier, 
 The PD pulse bench puts 0.01 fF from every node to ground, without which ngspice stopped at ss_cold (doc/design_notes.rst).
 
 No row of the specification is open. [signoff/pending](signoff/pending), which CI prints, holds a key for each block whose limits file waits for its layout (seacap_sh, seacap_trim, seacap_bias and seacap_clkgen) and for the macro (seacap_top), which no run judges yet.
-It also lists the aims of the noise work that were not reached (-112 dBV/rtHz at ff_hot, and a PD pulse record no longer than before), the CI wall time over its aim, the global density rules left out of the sequencer's DRC, and two observations that no row judges.
+It also lists the aims of the noise work that were not reached (-112 dBV/rtHz at ff_hot, and a PD pulse record no longer than before), the global density rules left out of the sequencer's DRC, and two observations that no row judges.
 Each run's own record is build/signoff/NAME/spec/table.md, with one value for each corner in values.csv beside it.
 
 ![Transfer curve at each corner](doc/plots/transfer.png)
@@ -192,10 +192,11 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 Every CI time below names the processor of the host that ran it, which `.ci/run` prints at its start and above its CPU table, because the same tree takes about twice the CPU on one host as on another.
 The budget of 200 CPU-minutes and 30 minutes on 8 cores is judged on the host that ran each run.
 
-The clean-clone `.ci/run` of commit 8c3e537 ran on an 8-core AMD EPYC host with an empty HOME and took 1862 s of wall time (31.0 minutes) and 167.0 CPU-minutes of user time in all its processes, with 1.0 minute of system time besides.
-That is within the 200 CPU-minutes but 1 minute over the 30-minute aim, which signoff/pending lists.
-signoff/seacap.toml took 1652 s and 149.8 CPU-minutes, signoff/seacap_ca.toml 408 s and 13.9 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
-On a 2-core machine of the same speed the run would need about 85 minutes.
+The clean-clone `.ci/run` of commit 6d7b460, the last one, ran on an 8-core AMD EPYC host with an empty HOME and took 1765 s of wall time (29.4 minutes) and 158.5 CPU-minutes of user time in all its processes, with 1.0 minute of system time besides, within the aim of 30 minutes and 200 CPU-minutes.
+Both configurations ended SIGNOFF PASS with every figure equal to the run of 8c3e537, since 6d7b460 changes only comments, documents and the crossings script.
+signoff/seacap.toml took 1560 s and 142.2 CPU-minutes, signoff/seacap_ca.toml 377 s and 13.0 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
+The run of 8c3e537 on the same host took 1862 s (31.0 minutes) and 167.0 CPU-minutes, so the wall time sits within about a minute of the aim from one run to the next.
+On a 2-core machine of the same speed the run would need about 80 minutes, and on a host half as fast about 160, over CI's 120 minutes.
 The clean-clone run of commit ecf8fed, with the same circuit and the short bias resistor as a planted fault, took 2011 s and 158.6 CPU-minutes on the same host; that fault reran the whole-circuit supply bench at the end of the sign-off for about 4 minutes.
 
 Earlier runs, before the reset capacitor:
@@ -210,27 +211,27 @@ Earlier runs, before the reset capacitor:
 The tree of 6be324c equals that of 3573f0d apart from the README, so the two rows show the factor of 2 between hosts.
 The new circuit costs more CPU on the same host: the offset bench reads the second conversion without KLU, because with the reset capacitor's delayed phase KLU made the supply deck more than ten times slower (8 µs took 37 s of CPU without it and had not finished after 10 minutes with it, hand runs), and the decks that hold the core run slower (the core bench at ss_cold took 2.0 CPU-minutes for 78.7 µs of the old core in a hand run, and 5.0 for 102.2 µs in this run, while other runs shared the machine).
 
-`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 8c3e537.
+`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 6d7b460.
 Runs of a swept row (the power-down temperatures) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
 Each figure can be up to 1 s short a run, because the watcher reads /proc once a second.
 
 | Configuration | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|---|
-| seacap | pdpulse | 11.5 | 11.5 | 10.8 | 33.8 |
-| seacap | offset | 30.8 (30 runs) | | | 30.8 |
-| seacap | transfer | 10.2 | 10.7 | 9.6 | 30.5 |
-| seacap | wakeup | 6.6 | 6.2 | 5.6 | 18.4 |
-| seacap | trim | 5.7 | 6.4 | 5.4 | 17.5 |
-| seacap | powerdown | 2.7 (2 runs) | 2.3 (2 runs) | 1.3 (2 runs) | 6.2 |
-| seacap | model | 1.8 (6 runs) | 2.1 (6 runs) | 1.7 (7 runs) | 5.6 |
-| seacap | supply | 3.6 | | | 3.6 |
-| seacap | stability | 0.1 | 0.1 | 0.1 | 0.4 |
+| seacap | pdpulse | 11.0 | 10.2 | 10.3 | 31.5 |
+| seacap | offset | 28.6 (30 runs) | | | 28.6 |
+| seacap | transfer | 9.5 | 10.1 | 8.9 | 28.5 |
+| seacap | wakeup | 6.5 | 6.6 | 5.8 | 18.9 |
+| seacap | trim | 6.0 | 6.4 | 5.3 | 17.7 |
+| seacap | powerdown | 2.1 (2 runs) | 1.9 (2 runs) | 0.9 (2 runs) | 5.0 |
+| seacap | model | 1.7 (6 runs) | 1.9 (6 runs) | 1.6 (6 runs) | 5.2 |
+| seacap | supply | 3.7 | | | 3.7 |
+| seacap | stability | 0.1 | 0.2 | 0.1 | 0.4 |
 | seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.1 (3 runs) | 0.3 |
 | seacap | startup | 0.0 | 0.0 | 0.0 | 0.1 |
-| seacap | all benches | 73.2 | 39.5 | 34.5 | 147.3 |
-| seacap_ca | core | 4.3 | 5.0 | 4.2 | 13.5 |
-| other ngspice | | | | | 0.7 |
-| all | | 77.6 | 44.5 | 38.7 | 161.5 |
+| seacap | all benches | 69.4 | 37.5 | 33.0 | 139.8 |
+| seacap_ca | core | 4.1 | 4.6 | 4.0 | 12.7 |
+| other ngspice | | | | | 0.6 |
+| all | | 73.5 | 42.0 | 37.0 | 153.1 |
 
 The "other ngspice" row holds the planted faults' reruns, whose folders (build/signoff/seacap/faults/) lie outside the spec folders that the table sorts.
 The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the build and the tests.
