@@ -178,6 +178,7 @@ Every row of the specification and every row of the project is listed with its f
 A cell holds the worst value at that corner against the row's limit, or every value where the row is taken at several temperatures.
 An empty cell is a corner at which the limit is not stated, or a row of a configuration that the run did not include.
 The Source column says what was simulated.
+The power-down figures are taken with trim code 0 (TRIM_SIGN and TRIM6 to TRIM0 low); the power-down bench simulates no other code.
 
 .. list-table::
    :header-rows: 1

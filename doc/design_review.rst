@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
-The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), the cases of a second review of the plan that held (F12 and F13), the findings of a review of the landed circuit (R1 to R7), the findings of a review of the signed-off macro (R8 to R21), the faults found in the plan's changes after the first sign-off (P1 to P4), and the findings of a review of the routed sequencer (R22 to R25), with the fix now in the circuit and the run that covers it.
+The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), the cases of a second review of the plan that held (F12 and F13), the findings of a review of the landed circuit (R1 to R7), the findings of a review of the signed-off macro (R8 to R21), the faults found in the plan's changes after the first sign-off (P1 to P4), the findings of a review of the routed sequencer (R22 to R25), and a finding in the results tables (R26), with the fix now in the circuit and the run that covers it.
 A finding whose fix is not built yet says so, with its reason.
 Figures of F1 to F13 come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit 8b0d4c4, unless the entry names a hand run.
 Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
@@ -226,3 +226,8 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - The CPU time of CI depends on the host by a factor of 2, and the README's table named no host.
      - .ci/run prints the processor and core count at its start and above the CPU table, whose heading names the host, and the README gives every CI time with its host's processor. The hosts of older runs were not recorded, and the README says so.
      - the CPU tables of the clean-clone CI runs of commits 8c3e537 and 6d7b460, on an 8-core AMD EPYC host: 1862 s and 167.0 CPU-minutes, then 1765 s and 158.5 CPU-minutes, within the aim of 200 CPU-minutes and, in the second run, of 30 minutes (README, CI time)
+   * - R26
+     - low
+     - Both results tables called each power-down cell its corner's worst, but the power-down bench ties every trim input low.
+     - Both tables name trim code 0 as the row's condition.
+     - none: a change of documents, with no run

@@ -40,7 +40,7 @@ The noise figure is an estimate from transistor .noise spectra folded by the rea
 | nonlinearity (% of full scale) | at most 0.2 | 0.0046 | 0.0277 | 0.0102 | extracted | met |
 | offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.222 | | | signal path, extracted | met |
 | active_current (uA) | at most 20 at tt | 16.86 | | | extracted | met |
-| powerdown_current (nA), at -20 / 85 C | at most 300 | 0.49 / 13.6 | 0.16 / 2.83 | 1.87 / 74.9 | extracted | met |
+| powerdown_current (nA), at -20 / 85 C, trim code 0 | at most 300 | 0.49 / 13.6 | 0.16 / 2.83 | 1.87 / 74.9 | extracted | met |
 | wakeup (us) | at most 100 | 26.82 | 26.82 | 26.82 | extracted | met |
 | trim_unit (fF), largest carry step | at most 2 | 1.084 | 1.193 | 0.985 | signal path, extracted | met |
 | trim_range (fF) | at least 100 | 136.5 | 148.9 | 124.0 | signal path, extracted | met |
