@@ -228,6 +228,6 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - the CPU tables of the clean-clone CI runs of commits 8c3e537 and 6d7b460, on an 8-core AMD EPYC host: 1862 s and 167.0 CPU-minutes, then 1765 s and 158.5 CPU-minutes, within the aim of 200 CPU-minutes and, in the second run, of 30 minutes (README, CI time)
    * - R26
      - low
-     - Both results tables called each power-down cell its corner's worst, but the power-down bench ties every trim input low.
-     - Both tables name trim code 0 as the row's condition.
-     - none: a change of documents, with no run
+     - Both results tables called each power-down cell its corner's worst, but the bench ties every trim input low.
+     - Both tables name trim code 0.
+     - powerdown_current, clean-clone CI run of c8df65f: 74.90 nA at ff_hot, 85 C

@@ -24,7 +24,7 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 8c3e537 with an empty HOME, on an 8-core AMD EPYC host; the run of commit 6d7b460 gave every figure again unchanged.
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 8c3e537 with an empty HOME, on an 8-core AMD EPYC host; the runs of commits 6d7b460 and c8df65f gave every figure again unchanged.
 Both configurations ended SIGNOFF PASS, and every planted fault was caught.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same figures, generated from that run's folders.
 In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
@@ -192,12 +192,12 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 Every CI time below names the processor of the host that ran it, which `.ci/run` prints at its start and above its CPU table, because the same tree takes about twice the CPU on one host as on another.
 The budget of 200 CPU-minutes and 30 minutes on 8 cores is judged on the host that ran each run.
 
-The clean-clone `.ci/run` of commit 6d7b460, the last one, ran on an 8-core AMD EPYC host with an empty HOME and took 1765 s of wall time (29.4 minutes) and 158.5 CPU-minutes of user time in all its processes, with 1.0 minute of system time besides, within the aim of 30 minutes and 200 CPU-minutes.
-Both configurations ended SIGNOFF PASS with every figure equal to the run of 8c3e537, since 6d7b460 changes only comments, documents and the crossings script.
-signoff/seacap.toml took 1560 s and 142.2 CPU-minutes, signoff/seacap_ca.toml 377 s and 13.0 CPU-minutes, and the build and the tests took about 3.5 minutes of wall time before them.
-The run of 8c3e537 on the same host took 1862 s (31.0 minutes) and 167.0 CPU-minutes, so the wall time sits within about a minute of the aim from one run to the next.
-On a 2-core machine of the same speed the run would need about 80 minutes, and on a host half as fast about 160, over CI's 120 minutes.
-The clean-clone run of commit ecf8fed, with the same circuit and the short bias resistor as a planted fault, took 2011 s and 158.6 CPU-minutes on the same host; that fault reran the whole-circuit supply bench at the end of the sign-off for about 4 minutes.
+The clean-clone `.ci/run` of commit c8df65f, the last one, ran on an 8-core AMD EPYC host with an empty HOME and took 1361 s of wall time (22.7 minutes) and 119.1 CPU-minutes of user time in all its processes, with 1.1 minutes of system time besides, within the aim of 30 minutes and 200 CPU-minutes.
+Both configurations ended SIGNOFF PASS with every figure equal to the run of 8c3e537 (the datasheet's table generated again from its folders), since c8df65f and 6d7b460 change only comments, documents and the crossings script.
+signoff/seacap.toml took 1192 s and 107.5 CPU-minutes, signoff/seacap_ca.toml 280 s and 9.1 CPU-minutes, and the build and the tests took about 3 minutes of wall time before them.
+The runs of 6d7b460 and 8c3e537, with the same circuit and a host whose processor prints the same name, took 1765 s (29.4 minutes) and 158.5 CPU-minutes, and 1862 s (31.0 minutes) and 167.0 CPU-minutes, so this run took about a quarter less CPU, and its wall time was several minutes shorter, on a host of the same processor name.
+At the slowest of these three runs, a 2-core machine of the same speed would need about 80 minutes, and a host half as fast about 160, over CI's 120 minutes.
+The clean-clone run of commit ecf8fed, with the same circuit and the short bias resistor as a planted fault, took 2011 s and 158.6 CPU-minutes on an 8-core AMD EPYC host; that fault reran the whole-circuit supply bench at the end of the sign-off for about 4 minutes.
 
 Earlier runs, before the reset capacitor:
 
@@ -211,27 +211,27 @@ Earlier runs, before the reset capacitor:
 The tree of 6be324c equals that of 3573f0d apart from the README, so the two rows show the factor of 2 between hosts.
 The new circuit costs more CPU on the same host: the offset bench reads the second conversion without KLU, because with the reset capacitor's delayed phase KLU made the supply deck more than ten times slower (8 µs took 37 s of CPU without it and had not finished after 10 minutes with it, hand runs), and the decks that hold the core run slower (the core bench at ss_cold took 2.0 CPU-minutes for 78.7 µs of the old core in a hand run, and 5.0 for 102.2 µs in this run, while other runs shared the machine).
 
-`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 6d7b460.
+`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of c8df65f.
 Runs of a swept row (the power-down temperatures) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
 Each figure can be up to 1 s short a run, because the watcher reads /proc once a second.
 
 | Configuration | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|---|
-| seacap | pdpulse | 11.0 | 10.2 | 10.3 | 31.5 |
-| seacap | offset | 28.6 (30 runs) | | | 28.6 |
-| seacap | transfer | 9.5 | 10.1 | 8.9 | 28.5 |
-| seacap | wakeup | 6.5 | 6.6 | 5.8 | 18.9 |
-| seacap | trim | 6.0 | 6.4 | 5.3 | 17.7 |
-| seacap | powerdown | 2.1 (2 runs) | 1.9 (2 runs) | 0.9 (2 runs) | 5.0 |
-| seacap | model | 1.7 (6 runs) | 1.9 (6 runs) | 1.6 (6 runs) | 5.2 |
-| seacap | supply | 3.7 | | | 3.7 |
-| seacap | stability | 0.1 | 0.2 | 0.1 | 0.4 |
-| seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.1 (3 runs) | 0.3 |
+| seacap | pdpulse | 8.8 | 8.7 | 8.2 | 25.7 |
+| seacap | transfer | 7.0 | 7.5 | 6.5 | 20.9 |
+| seacap | offset | 20.8 (30 runs) | | | 20.8 |
+| seacap | trim | 4.2 | 5.0 | 4.1 | 13.3 |
+| seacap | wakeup | 4.5 | 4.6 | 3.9 | 13.0 |
+| seacap | powerdown | 1.9 (2 runs) | 1.6 (2 runs) | 0.8 (2 runs) | 4.3 |
+| seacap | model | 1.3 (6 runs) | 1.5 (5 runs) | 1.3 (7 runs) | 4.0 |
+| seacap | supply | 2.8 | | | 2.8 |
+| seacap | stability | 0.1 | 0.1 | 0.1 | 0.3 |
+| seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.0 (3 runs) | 0.2 |
 | seacap | startup | 0.0 | 0.0 | 0.0 | 0.1 |
-| seacap | all benches | 69.4 | 37.5 | 33.0 | 139.8 |
-| seacap_ca | core | 4.1 | 4.6 | 4.0 | 12.7 |
+| seacap | all benches | 51.6 | 29.0 | 24.9 | 105.4 |
+| seacap_ca | core | 2.8 | 3.2 | 2.7 | 8.8 |
 | other ngspice | | | | | 0.6 |
-| all | | 73.5 | 42.0 | 37.0 | 153.1 |
+| all | | 54.4 | 32.2 | 27.6 | 114.8 |
 
 The "other ngspice" row holds the planted faults' reruns, whose folders (build/signoff/seacap/faults/) lie outside the spec folders that the table sorts.
 The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the build and the tests.
