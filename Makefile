@@ -67,8 +67,11 @@ clean:
 # charge-amplifier core layout from the kit's PCells, and its picture
 .PHONY: layout layout-plot
 
+# The kit's deck flags only an N+ Activ with no part within LU.b's 20 um of a substrate tie, so the
+# reach of the ties is measured here for each part.
 layout:
 	$(PYTHON) layout/seacap_ca.py build/gds/seacap_ca.gds
+	$(PYTHON) -m seacap.tiereach build/gds/seacap_ca.gds --max 20
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/seacap_ca.gds doc/plots/seacap_ca_layout.png

@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only.
-The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), the cases of a second review of the plan that held (F12 and F13), the findings of a review of the landed circuit (R1 to R7), the findings of a review of the signed-off macro (R8 to R21), the faults found in the plan's changes after the first sign-off (P1 to P4), the findings of a review of the routed sequencer (R22 to R25), and a finding in the results tables (R26), with the fix now in the circuit and the run that covers it.
+The table keeps each fault found then (F1 to F7), each fault that building the circuit found in the plan (F8 to F11), the cases of a second review of the plan that held (F12 and F13), the findings of a review of the landed circuit (R1 to R7), the findings of a review of the signed-off macro (R8 to R21), the faults found in the plan's changes after the first sign-off (P1 to P4), the findings of a review of the routed sequencer (R22 to R25), a finding in the results tables (R26), and a latch-up finding in the drawn core (R27), with the fix now in the circuit and the run that covers it.
 A finding whose fix is not built yet says so, with its reason.
 Figures of F1 to F13 come from the schematic with estimated wire loads, from ``signoff run signoff/seacap.toml`` inside ``.ci/run`` on a clean clone of commit 8b0d4c4, unless the entry names a hand run.
-Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
+Figures of R1 to R27 and P1 to P4 come from the runs that each entry names.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +231,8 @@ Figures of R1 to R25 and P1 to P4 come from the runs that each entry names.
      - Both results tables called each power-down cell its corner's worst, but the bench ties every trim input low.
      - Both tables name trim code 0.
      - powerdown_current, clean-clone CI run of c8df65f: 74.90 nA at ff_hot, 85 C
+   * - R27
+     - high
+     - Each of the five bias mirror rows of the drawn core had substrate ties at its ends alone, which left its middle about 22 um from a tie, over the 20 um that the kit's latch-up rule LU.b allows each part of N+ Activ outside an n-well. The kit's deck, which flags only an Activ with no part within 20 um of a tie, passed it.
+     - Each row has a third tie over its middle finger, in the channel above it on that channel's VSS track. ``make layout`` measures the reach of the ties over each part of N+ Activ (seacap/tiereach.py) and fails above 20 um.
+     - ``make layout`` (seacap.tiereach on the drawn layout): 11.02 um at most, against 22.35 um with the end ties alone; tests/test_tiereach.py

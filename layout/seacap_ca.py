@@ -209,6 +209,7 @@ class Mos:
         # gate bar with a contact on every finger
         polys = shapes(self.cell, GATPOLY)
         centres = [x + (b[0][0] + b[1][0]) / 2 for b in polys]
+        self.fingers = centres
         left, right = centres[0], centres[-1]
         if gate_side == "below":
             bar_y = y - 0.5
@@ -316,6 +317,16 @@ def ring(x0, y0, x1, y1, width=0.5):
         for x in (x0 - half, x1 + half):
             square(CONT, x, start + index * 0.36, 0.08)
     return outer
+
+
+def mid_tie(row, row_top):
+    """Substrate tie over the middle finger of a row, in the channel above it, on the channel's VSS track.
+    The kit's latch-up rule LU.b wants each part of N+ Activ within 20 um of a tie, which ties at the
+    ends of a 42 um row miss."""
+    middle = (row[0].x + row[-1].x + row[-1].width) / 2
+    longest = max((device for device in row if isinstance(device, Mos)), key=lambda device: device.width)
+    finger = min(longest.fingers, key=lambda centre: abs(centre - middle))
+    return Tap("ptap1").place(snap(finger - 0.5), row_top + 0.6).pin
 
 
 def strips_of(devices):
@@ -536,8 +547,8 @@ def main():
         lay_row(devices, x_start, row_y)
         entry = wiring.connect(tracks, below + gates_of(devices))
         first_channel = first_channel or entry
-        below, below_nets = strips_of(devices), nets_above
         row_top = row_y + max(device.height for device in devices)
+        below, below_nets = strips_of(devices) + [mid_tie(devices, row_top)], nets_above
     first_channel.also += ["IBIAS_R", "VSS_R", "VDD_R"]
     mirror_right = max(device.x + device.width for row in mirror for device in row)
 

@@ -97,6 +97,8 @@ The script places each row of devices and draws every net by hand, in named trac
 The input pair is common-centroid (A B B A) inside a substrate tie ring with a dummy at each end, and sits directly over its cascodes, so each input drain runs straight to the cascode source that it feeds.
 Its tracks run in the order X1, TAIL, X2 with equal lengths, which leaves X1 and X2 with 2.28 and 2.45 fF to TAIL and 0.26 and 0.30 fF to CTR and VCM (hand extraction of the layout that the CI run of commit 8c3e537 drew).
 The cascode and load rows are interdigitated (A B B A) with tied dummies at both ends, and S1's n-well is centred on the pair's axis.
+Each of the five bias mirror rows (L = 8 µm fingers, 42 to 51 µm of N+ Activ) has a substrate tie at each end and a third over its middle finger, in the channel above it on that channel's VSS track.
+The kit's latch-up rule LU.b allows each part of N+ Activ outside an n-well at most 20 µm from a substrate tie, and the kit's deck flags only an Activ with no part that near, so `make layout` measures the reach of the ties over each part of the drawn core (seacap/tiereach.py) and fails above 20 µm: no part lies more than 11.02 µm from a tie (seacap.tiereach on the drawn layout that `make layout` writes).
 The output stage, its 2.4 pF Miller capacitor and the 46 kΩ nulling resistor sit together at the end of the load row. The two 4.06 pF reset capacitor units, their nulling resistor and switch sit beside them, and the delay that makes the reset capacitor's phase (a folded 2.9 MΩ rhigh resistor, 0.5 pF and its gate) lies on the bottom edge.
 The four CF units form a symmetric 2 × 2 array: every top plate joins a central TopMetal1 bar on CTR and every bottom plate an outer Metal5 frame on F.
 CTR leaves the core on TopMetal2 over the CF array at the top edge, while every other pin, the phase and plate pins among them, lies on the bottom edge.
