@@ -396,9 +396,9 @@ Charge-amplifier core layout
 ----------------------------
 
 **Ties at the ends of a bias mirror row leave its middle beyond the latch-up rule.**
-The five bias mirror rows hold 42 to 51 um of N+ Activ each, in fingers of L = 8 um, and ties at their ends alone leave the middle of each row about 22 um from a tie (22.35 um at worst, seacap.tiereach on the drawn layout with those ties alone), over the 20 um that the kit's latch-up rule LU.b allows each part of N+ Activ outside an n-well.
+The five bias mirror rows hold 42 to 51 um of N+ Activ each, in fingers of L = 8 um, and ties at their ends alone leave the middle of each row about 22 um from a tie (22.35 um at worst, hand run of seacap.tiereach on the layout of commit 936554f), over the 20 um that the kit's latch-up rule LU.b allows each part of N+ Activ outside an n-well.
 The kit's deck flags only an Activ with no part within 20 um of a tie, so the sign-off's DRC passes such a row.
-Each row now has a third tie over its middle finger, in the channel above the row, on that channel's VSS track, which brings every part of N+ Activ in the core within 11.02 um of a tie (seacap.tiereach on the drawn layout).
+Each row now has a third tie over its middle finger, in the channel above the row, on that channel's VSS track, which brings every part of N+ Activ in the core within 11.02 um of a tie (seacap.tiereach on the drawn layout, clean-clone CI run of commit 089d2cc).
 ``make layout`` measures that reach on the drawn GDS (seacap/tiereach.py) and fails above 20 um.
 
 Sequencer flow

@@ -235,4 +235,4 @@ Figures of R1 to R27 and P1 to P4 come from the runs that each entry names.
      - high
      - Each of the five bias mirror rows of the drawn core had substrate ties at its ends alone, which left its middle about 22 um from a tie, over the 20 um that the kit's latch-up rule LU.b allows each part of N+ Activ outside an n-well. The kit's deck, which flags only an Activ with no part within 20 um of a tie, passed it.
      - Each row has a third tie over its middle finger, in the channel above it on that channel's VSS track. ``make layout`` measures the reach of the ties over each part of N+ Activ (seacap/tiereach.py) and fails above 20 um.
-     - ``make layout`` (seacap.tiereach on the drawn layout): 11.02 um at most, against 22.35 um with the end ties alone; tests/test_tiereach.py
+     - ``make layout`` in the clean-clone CI run of commit 089d2cc (seacap.tiereach on the drawn layout): 11.02 um at most, against 22.35 um with the end ties alone (hand run of seacap.tiereach on the layout of commit 936554f), with the kit's DRC deck, the LVS match and every row passed in that run; tests/test_tiereach.py

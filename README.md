@@ -24,7 +24,7 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 8c3e537 with an empty HOME, on an 8-core AMD EPYC host; the runs of commits 6d7b460 and c8df65f gave every figure again unchanged.
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 089d2cc with an empty HOME, on an 8-core AMD EPYC host.
 Both configurations ended SIGNOFF PASS, and every planted fault was caught.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same figures, generated from that run's folders.
 In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
@@ -37,7 +37,7 @@ The noise figure is an estimate from transistor .noise spectra folded by the rea
 |---|---|---|---|---|---|---|
 | sensitivity (mV/fF) | 0.6745 to 0.7455 at tt | 0.7049 | | | extracted | met |
 | sensitivity_all_corners (mV/fF) | 0.61 to 0.83 | 0.7049 | 0.6399 | 0.7824 | extracted | met |
-| nonlinearity (% of full scale) | at most 0.2 | 0.0046 | 0.0277 | 0.0102 | extracted | met |
+| nonlinearity (% of full scale) | at most 0.2 | 0.0045 | 0.0277 | 0.0102 | extracted | met |
 | offset (mV, mean plus 3 sigma of 30 samples) | at most 20 at tt | 0.222 | | | signal path, extracted | met |
 | active_current (uA) | at most 20 at tt | 16.86 | | | extracted | met |
 | powerdown_current (nA), at -20 / 85 C, trim code 0 | at most 300 | 0.49 / 13.6 | 0.16 / 2.83 | 1.87 / 74.9 | extracted | met |
@@ -48,7 +48,7 @@ The noise figure is an estimate from transistor .noise spectra folded by the rea
 | stability_transfer (deg) | at least 60 | 96.33 | 96.87 | 95.62 | extracted | met |
 | stability_hold (deg) | at least 60 | 84.84 | 85.62 | 83.70 | schematic | met |
 | bias_startup (us) | at most 20 | 0.39 | 0.56 | 0.31 | schematic | met |
-| core_nonlinearity (%), the core alone | at most 0.2 | 0.0048 | 0.0172 | 0.0086 | extracted | met |
+| core_nonlinearity (%), the core alone | at most 0.2 | 0.0048 | 0.0174 | 0.0086 | extracted | met |
 | noise (dBV/rtHz at 100 Hz) | at most -106 | -112.79 | -114.36 | -111.17 | model, from .noise of the extracted core | met |
 | noise_stretch (dBV/rtHz), stretch | at most -110 | -112.79 | -114.36 | -111.17 | model | met |
 | model_agreement (%) | at most 2 | 0.138 | 0.571 | 0.055 | model against a three-level transistor transfer, extracted | met |
@@ -86,7 +86,7 @@ Each run's own record is build/signoff/NAME/spec/table.md, with one value for ea
 
 ![Transfer curve at each corner](doc/plots/transfer.png)
 
-The plot comes from `make plots` on the folders of the clean-clone CI run of commit 8c3e537 (the transfer bench at each corner, whole circuit with the core extracted): 0.7049, 0.6399 and 0.7824 mV/fF and at most 0.028 % of full scale off the line.
+The plot comes from `make plots` on the folders of the clean-clone CI run of commit 089d2cc (the transfer bench at each corner, whole circuit with the core extracted): 0.7049, 0.6399 and 0.7824 mV/fF and at most 0.028 % of full scale off the line.
 
 ## Charge-amplifier core layout
 
@@ -98,12 +98,12 @@ The input pair is common-centroid (A B B A) inside a substrate tie ring with a d
 Its tracks run in the order X1, TAIL, X2 with equal lengths, which leaves X1 and X2 with 2.28 and 2.45 fF to TAIL and 0.26 and 0.30 fF to CTR and VCM (hand extraction of the layout that the CI run of commit 8c3e537 drew).
 The cascode and load rows are interdigitated (A B B A) with tied dummies at both ends, and S1's n-well is centred on the pair's axis.
 Each of the five bias mirror rows (L = 8 µm fingers, 42 to 51 µm of N+ Activ) has a substrate tie at each end and a third over its middle finger, in the channel above it on that channel's VSS track.
-The kit's latch-up rule LU.b allows each part of N+ Activ outside an n-well at most 20 µm from a substrate tie, and the kit's deck flags only an Activ with no part that near, so `make layout` measures the reach of the ties over each part of the drawn core (seacap/tiereach.py) and fails above 20 µm: no part lies more than 11.02 µm from a tie (seacap.tiereach on the drawn layout that `make layout` writes).
+The kit's latch-up rule LU.b allows each part of N+ Activ outside an n-well at most 20 µm from a substrate tie, and the kit's deck flags only an Activ with no part that near, so `make layout` measures the reach of the ties over each part of the drawn core (seacap/tiereach.py) and fails above 20 µm: no part lies more than 11.02 µm from a tie (seacap.tiereach on the drawn layout, in the clean-clone CI run of commit 089d2cc).
 The output stage, its 2.4 pF Miller capacitor and the 46 kΩ nulling resistor sit together at the end of the load row. The two 4.06 pF reset capacitor units, their nulling resistor and switch sit beside them, and the delay that makes the reset capacitor's phase (a folded 2.9 MΩ rhigh resistor, 0.5 pF and its gate) lies on the bottom edge.
 The four CF units form a symmetric 2 × 2 array: every top plate joins a central TopMetal1 bar on CTR and every bottom plate an outer Metal5 frame on F.
 CTR leaves the core on TopMetal2 over the CF array at the top edge, while every other pin, the phase and plate pins among them, lies on the bottom edge.
 The CTR drop crosses no phase track: the same extraction gives CTR 0.154 fF to PH1E and 0.179 fF to PH1EB, both at S1's own gates, and none to PH1, PH1B, PH2 or PH2B.
-The core holds 48 devices in 176.9 × 123.1 µm (21,778 µm²), and passes the kit's DRC deck and the LVS match (48 devices and 18 ports) in the clean-clone CI run of commit 8c3e537.
+The core holds 48 devices in 176.9 × 123.1 µm (21,778 µm²), and passes the kit's DRC deck and the LVS match (48 devices and 18 ports) in the clean-clone CI run of commit 089d2cc.
 
 ## Ports
 
@@ -194,11 +194,11 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 Every CI time below names the processor of the host that ran it, which `.ci/run` prints at its start and above its CPU table, because the same tree takes about twice the CPU on one host as on another.
 The budget of 200 CPU-minutes and 30 minutes on 8 cores is judged on the host that ran each run.
 
-The clean-clone `.ci/run` of commit c8df65f, the last one, ran on an 8-core AMD EPYC host with an empty HOME and took 1361 s of wall time (22.7 minutes) and 119.1 CPU-minutes of user time in all its processes, with 1.1 minutes of system time besides, within the aim of 30 minutes and 200 CPU-minutes.
-Both configurations ended SIGNOFF PASS with every figure equal to the run of 8c3e537 (the datasheet's table generated again from its folders), since c8df65f and 6d7b460 change only comments, documents and the crossings script.
-signoff/seacap.toml took 1192 s and 107.5 CPU-minutes, signoff/seacap_ca.toml 280 s and 9.1 CPU-minutes, and the build and the tests took about 3 minutes of wall time before them.
-The runs of 6d7b460 and 8c3e537, with the same circuit and a host whose processor prints the same name, took 1765 s (29.4 minutes) and 158.5 CPU-minutes, and 1862 s (31.0 minutes) and 167.0 CPU-minutes, so this run took about a quarter less CPU, and its wall time was several minutes shorter, on a host of the same processor name.
-At the slowest of these three runs, a 2-core machine of the same speed would need about 80 minutes, and a host half as fast about 160, over CI's 120 minutes.
+The clean-clone `.ci/run` of commit 089d2cc, the last one, ran on an 8-core AMD EPYC host with an empty HOME and took 1597 s of wall time (26.6 minutes) and 141.5 CPU-minutes of user time in all its processes, with 1.3 minutes of system time besides, within the aim of 30 minutes and 200 CPU-minutes.
+Both configurations ended SIGNOFF PASS.
+signoff/seacap.toml took 1412 s and 127.7 CPU-minutes, signoff/seacap_ca.toml 325 s and 10.9 CPU-minutes, and the build and the tests took about 3 minutes of wall time before them.
+The runs of c8df65f, 6d7b460 and 8c3e537, whose circuit differs only in the five substrate ties over the middle of the core's bias mirror rows, took 1361, 1765 and 1862 s and 119.1, 158.5 and 167.0 CPU-minutes on hosts whose processor prints the same name, so runs of nearly the same tree differ by two fifths in CPU on hosts of one processor name.
+At the slowest of these four runs, a 2-core machine of the same speed would need about 80 minutes, and a host half as fast about 160, over CI's 120 minutes.
 The clean-clone run of commit ecf8fed, with the same circuit and the short bias resistor as a planted fault, took 2011 s and 158.6 CPU-minutes on an 8-core AMD EPYC host; that fault reran the whole-circuit supply bench at the end of the sign-off for about 4 minutes.
 
 Earlier runs, before the reset capacitor:
@@ -213,27 +213,27 @@ Earlier runs, before the reset capacitor:
 The tree of 6be324c equals that of 3573f0d apart from the README, so the two rows show the factor of 2 between hosts.
 The new circuit costs more CPU on the same host: the offset bench reads the second conversion without KLU, because with the reset capacitor's delayed phase KLU made the supply deck more than ten times slower (8 µs took 37 s of CPU without it and had not finished after 10 minutes with it, hand runs), and the decks that hold the core run slower (the core bench at ss_cold took 2.0 CPU-minutes for 78.7 µs of the old core in a hand run, and 5.0 for 102.2 µs in this run, while other runs shared the machine).
 
-`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of c8df65f.
+`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 089d2cc with its rows in order of cost.
 Runs of a swept row (the power-down temperatures) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
 Each figure can be up to 1 s short a run, because the watcher reads /proc once a second.
 
 | Configuration | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|---|
-| seacap | pdpulse | 8.8 | 8.7 | 8.2 | 25.7 |
-| seacap | transfer | 7.0 | 7.5 | 6.5 | 20.9 |
-| seacap | offset | 20.8 (30 runs) | | | 20.8 |
-| seacap | trim | 4.2 | 5.0 | 4.1 | 13.3 |
-| seacap | wakeup | 4.5 | 4.6 | 3.9 | 13.0 |
-| seacap | powerdown | 1.9 (2 runs) | 1.6 (2 runs) | 0.8 (2 runs) | 4.3 |
-| seacap | model | 1.3 (6 runs) | 1.5 (5 runs) | 1.3 (7 runs) | 4.0 |
-| seacap | supply | 2.8 | | | 2.8 |
+| seacap | pdpulse | 10.6 | 10.6 | 10.3 | 31.6 |
+| seacap | transfer | 8.3 | 8.7 | 7.9 | 24.9 |
+| seacap | offset | 24.5 (30 runs) | | | 24.5 |
+| seacap | trim | 5.0 | 6.3 | 4.9 | 16.3 |
+| seacap | wakeup | 5.2 | 5.2 | 4.6 | 15.1 |
+| seacap | model | 1.5 (7 runs) | 1.6 (6 runs) | 1.7 (6 runs) | 4.8 |
+| seacap | powerdown | 1.9 (2 runs) | 1.7 (2 runs) | 1.0 (2 runs) | 4.7 |
+| seacap | supply | 3.2 | | | 3.2 |
 | seacap | stability | 0.1 | 0.1 | 0.1 | 0.3 |
-| seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.0 (3 runs) | 0.2 |
+| seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.1 (3 runs) | 0.2 |
 | seacap | startup | 0.0 | 0.0 | 0.0 | 0.1 |
-| seacap | all benches | 51.6 | 29.0 | 24.9 | 105.4 |
-| seacap_ca | core | 2.8 | 3.2 | 2.7 | 8.8 |
+| seacap | all benches | 60.4 | 34.5 | 30.6 | 125.5 |
+| seacap_ca | core | 3.5 | 3.9 | 3.3 | 10.6 |
 | other ngspice | | | | | 0.6 |
-| all | | 54.4 | 32.2 | 27.6 | 114.8 |
+| all | | 63.9 | 38.4 | 33.9 | 136.7 |
 
 The "other ngspice" row holds the planted faults' reruns, whose folders (build/signoff/seacap/faults/) lie outside the spec folders that the table sorts.
 The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the build and the tests.
