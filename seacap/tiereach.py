@@ -5,6 +5,7 @@ import pathlib
 import sys
 
 import gdstk
+import numpy as np
 
 # IHP SG13G2 layers (layer, datatype)
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
@@ -46,14 +47,21 @@ def beyond(n_activ, ties, distance):
     return [polygon for polygon in gdstk.boolean(n_activ, reach, "not") if polygon.area() > 1e-6]
 
 
+def bounds(polygons):
+    """Lower left and upper right corners of the polygons together."""
+    points = np.concatenate([polygon.points for polygon in polygons])
+    return points.min(axis=0), points.max(axis=0)
+
+
 def tie_reach(n_activ, ties):
     """Largest distance from a point of N+ Activ to its nearest tie in um, and the farthest part's box."""
     if not n_activ:
         raise TieReachError("the layout holds no N+ Activ outside an n-well")
     if not ties:
         raise TieReachError("the layout holds no substrate tie")
-    (x0, y0), (x1, y1) = gdstk.Polygon([point for polygon in n_activ + ties for point in polygon.points]).bounding_box()
-    low, high = 0.0, ((x1 - x0) ** 2 + (y1 - y0) ** 2) ** 0.5 + 1.0
+    # no point lies farther from a tie than the diagonal of everything
+    lower, upper = bounds(n_activ + ties)
+    low, high = 0.0, float(np.hypot(*(upper - lower))) + 1.0
     far = beyond(n_activ, ties, low)
     if not far:
         return 0.0, None
@@ -64,8 +72,7 @@ def tie_reach(n_activ, ties):
             low, far = middle, found
         else:
             high = middle
-    box = gdstk.Polygon([point for polygon in far for point in polygon.points]).bounding_box()
-    return high, box
+    return high, bounds(far)
 
 
 def main(argv=None):
