@@ -24,7 +24,7 @@ The charge-amplifier core is drawn and is simulated from its extraction in every
 
 ## Results
 
-Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 089d2cc with an empty HOME, on an 8-core AMD EPYC host.
+Every figure below comes from `signoff run` of signoff/seacap.toml and signoff/seacap_ca.toml inside `.ci/run` on a clean clone of commit 089d2cc with an empty HOME, on an 8-core AMD EPYC host; the run of commit 2a6c44d gave every figure again unchanged.
 Both configurations ended SIGNOFF PASS, and every planted fault was caught.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same figures, generated from that run's folders.
 In the Source column, extracted means that the charge-amplifier core was simulated from its C-only extraction, with the other blocks on the schematic with estimated wire loads; schematic means every block on the schematic.
@@ -194,11 +194,11 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 Every CI time below names the processor of the host that ran it, which `.ci/run` prints at its start and above its CPU table, because the same tree takes about twice the CPU on one host as on another.
 The budget of 200 CPU-minutes and 30 minutes on 8 cores is judged on the host that ran each run.
 
-The clean-clone `.ci/run` of commit 089d2cc, the last one, ran on an 8-core AMD EPYC host with an empty HOME and took 1597 s of wall time (26.6 minutes) and 141.5 CPU-minutes of user time in all its processes, with 1.3 minutes of system time besides, within the aim of 30 minutes and 200 CPU-minutes.
-Both configurations ended SIGNOFF PASS.
-signoff/seacap.toml took 1412 s and 127.7 CPU-minutes, signoff/seacap_ca.toml 325 s and 10.9 CPU-minutes, and the build and the tests took about 3 minutes of wall time before them.
-The runs of c8df65f, 6d7b460 and 8c3e537, whose circuit differs only in the five substrate ties over the middle of the core's bias mirror rows, took 1361, 1765 and 1862 s and 119.1, 158.5 and 167.0 CPU-minutes on hosts whose processor prints the same name, so runs of nearly the same tree differ by two fifths in CPU on hosts of one processor name.
-At the slowest of these four runs, a 2-core machine of the same speed would need about 80 minutes, and a host half as fast about 160, over CI's 120 minutes.
+The clean-clone `.ci/run` of commit 2a6c44d, the last one, ran on an 8-core AMD EPYC host with an empty HOME and took 1466 s of wall time (24.4 minutes) and 128.0 CPU-minutes of user time in all its processes, with 1.2 minutes of system time besides, within the aim of 30 minutes and 200 CPU-minutes.
+Both configurations ended SIGNOFF PASS with every figure equal to the run of 089d2cc (the datasheet's table generated again from its folders), since 2a6c44d changes only how the ties' reach measurement takes a bounding box.
+signoff/seacap.toml took 1303 s and 116.1 CPU-minutes, signoff/seacap_ca.toml 273 s and 9.4 CPU-minutes, and the build and the tests took about 3 minutes of wall time before them.
+The run of 089d2cc, with the same circuit, took 1597 s and 141.5 CPU-minutes; the runs of c8df65f, 6d7b460 and 8c3e537, whose circuit differs only in the five substrate ties over the middle of the core's bias mirror rows, took 1361, 1765 and 1862 s and 119.1, 158.5 and 167.0 CPU-minutes, all on hosts whose processor prints the same name, so runs of nearly the same tree differ by two fifths in CPU on hosts of one processor name.
+At the slowest of these five runs, a 2-core machine of the same speed would need about 80 minutes, and a host half as fast about 160, over CI's 120 minutes.
 The clean-clone run of commit ecf8fed, with the same circuit and the short bias resistor as a planted fault, took 2011 s and 158.6 CPU-minutes on an 8-core AMD EPYC host; that fault reran the whole-circuit supply bench at the end of the sign-off for about 4 minutes.
 
 Earlier runs, before the reset capacitor:
@@ -213,27 +213,27 @@ Earlier runs, before the reset capacitor:
 The tree of 6be324c equals that of 3573f0d apart from the README, so the two rows show the factor of 2 between hosts.
 The new circuit costs more CPU on the same host: the offset bench reads the second conversion without KLU, because with the reset capacitor's delayed phase KLU made the supply deck more than ten times slower (8 µs took 37 s of CPU without it and had not finished after 10 minutes with it, hand runs), and the decks that hold the core run slower (the core bench at ss_cold took 2.0 CPU-minutes for 78.7 µs of the old core in a hand run, and 5.0 for 102.2 µs in this run, while other runs shared the machine).
 
-`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 089d2cc with its rows in order of cost.
+`.ci/run` measures the CPU time of every ngspice run from /proc while the sign-offs run (`python3 -m seacap.cpuuse watch`) and prints the table below (`python3 -m seacap.cpuuse table`), here from the run of 2a6c44d with its rows in order of cost.
 Runs of a swept row (the power-down temperatures) and the mismatch samples add into their corner, and the model and noise benches count only their ngspice runs.
 Each figure can be up to 1 s short a run, because the watcher reads /proc once a second.
 
 | Configuration | Bench | tt | ss_cold | ff_hot | all corners |
 |---|---|---|---|---|---|
-| seacap | pdpulse | 10.6 | 10.6 | 10.3 | 31.6 |
-| seacap | transfer | 8.3 | 8.7 | 7.9 | 24.9 |
-| seacap | offset | 24.5 (30 runs) | | | 24.5 |
-| seacap | trim | 5.0 | 6.3 | 4.9 | 16.3 |
-| seacap | wakeup | 5.2 | 5.2 | 4.6 | 15.1 |
-| seacap | model | 1.5 (7 runs) | 1.6 (6 runs) | 1.7 (6 runs) | 4.8 |
-| seacap | powerdown | 1.9 (2 runs) | 1.7 (2 runs) | 1.0 (2 runs) | 4.7 |
-| seacap | supply | 3.2 | | | 3.2 |
+| seacap | pdpulse | 10.1 | 10.1 | 9.6 | 29.8 |
+| seacap | transfer | 7.2 | 7.9 | 6.7 | 21.8 |
+| seacap | offset | 21.2 (30 runs) | | | 21.2 |
+| seacap | trim | 4.6 | 5.5 | 4.3 | 14.4 |
+| seacap | wakeup | 4.8 | 5.2 | 4.4 | 14.4 |
+| seacap | powerdown | 2.0 (2 runs) | 1.5 (2 runs) | 0.9 (2 runs) | 4.4 |
+| seacap | model | 1.4 (6 runs) | 1.5 (5 runs) | 1.3 (5 runs) | 4.2 |
+| seacap | supply | 2.9 | | | 2.9 |
 | seacap | stability | 0.1 | 0.1 | 0.1 | 0.3 |
 | seacap | noise | 0.1 (3 runs) | 0.1 (3 runs) | 0.1 (3 runs) | 0.2 |
 | seacap | startup | 0.0 | 0.0 | 0.0 | 0.1 |
-| seacap | all benches | 60.4 | 34.5 | 30.6 | 125.5 |
-| seacap_ca | core | 3.5 | 3.9 | 3.3 | 10.6 |
-| other ngspice | | | | | 0.6 |
-| all | | 63.9 | 38.4 | 33.9 | 136.7 |
+| seacap | all benches | 54.3 | 32.0 | 27.5 | 113.7 |
+| seacap_ca | core | 2.9 | 3.3 | 2.8 | 9.1 |
+| other ngspice | | | | | 0.7 |
+| all | | 57.3 | 35.3 | 30.3 | 123.5 |
 
 The "other ngspice" row holds the planted faults' reruns, whose folders (build/signoff/seacap/faults/) lie outside the spec folders that the table sorts.
 The rest of the CPU time went to the flow and Icarus benches, the extraction, DRC and LVS of the core, the post scripts, the build and the tests.
